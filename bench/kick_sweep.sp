@@ -1,0 +1,57 @@
+* ==============================================================================
+* kick_sweep.sp : one-slice kickback against VIN, 0.55 V to 1.05 V
+* ==============================================================================
+
+.param vdd=1.8
+
+* ------------------------------------------------------------------------------
+* Supply and clock driver
+* ------------------------------------------------------------------------------
+vvdd   vdd    0      {vdd}
+vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
+rclk   clk_s  clk    50
+xclk   vdd 0 clk ck ckb habix_clkgen
+
+* the six slices that this testbench leaves out, with their wiring
+cck    ck     0      100f
+cckb   ckb    0      100f
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+* The input comes through 1 kohm into 1 pF. The reference input sits 10 mV
+* above it, through 500 ohm into 2.4 pF, which stands for a ladder tap and its
+* MIM capacitor.
+vsrc   vsrc   0      dc 0.8
+rsa    vsrc   in_habix 1k
+cina   in_habix 0    1p
+vref   vref   0      dc 0.81
+rra    vref   ref_habix 500
+cra    ref_habix 0   2.4p
+
+* ------------------------------------------------------------------------------
+* Slices
+* ------------------------------------------------------------------------------
+xhabix vdd 0 in_habix ref_habix ck ckb out_habix habix_slice
+couta  out_habix 0 16f
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.control
+save v(in_habix)
+set wr_singlescale
+set wr_vecnames
+foreach level 055 060 065 070 075 080 085 090 095 100 105
+  let volts = $level / 100
+  let above = volts + 0.01
+  alter vsrc dc = $&volts
+  alter vref dc = $&above
+  tran 10p 42n
+  linearize v(in_habix)
+  wrdata sweep_{$level}.txt v(in_habix)
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,122 @@
+* ==============================================================================
+* habix_comparator.spice : modified three-stage dynamic comparator
+* ==============================================================================
+
+.subckt habix_comparator vdd vss inp inn ck ckb outp outn
+
+* ------------------------------------------------------------------------------
+* Stage 1N: nMOS preamplifier, FP and FN fall
+* ------------------------------------------------------------------------------
+* 2.4 um2 a device for 5 mV pair sigma; L of 1 um because short lvt devices lose their low threshold
+xm1   fp   inp  tn   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1    ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm2   fn   inn  tn   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1    ad=0.696 as=0.696 pd=5.38 ps=5.38
+* tail well above the pair's current, so the pair sets the integration rate
+xm3   tn   ck   vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* precharge
+xm4   fp   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm5   fn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* ------------------------------------------------------------------------------
+* Stage 2N: FP and FN turn RP and RN up
+* ------------------------------------------------------------------------------
+* lvt, so FP need only fall about 0.75 V at the slow cold corner
+xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* discharge in reset
+xm8   rp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm9   rn   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Stage 1P: pMOS preamplifier, RP1 and RN1 rise
+* ------------------------------------------------------------------------------
+* width equal to the nMOS pair, so the rising drains return the overlap charge of the falling ones
+* L of 2 um for 4.8 um2 a device, set by offset at the low taps where this pair decides
+xm11  rp1  inp  tp   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2    ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm12  rn1  inn  tp   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2    ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm13  tp   ckb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+* discharge in reset
+xm14  rp1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm15  rn1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Stage 2P: RP1 and RN1 turn FP1 and FN1 down
+* ------------------------------------------------------------------------------
+xm16  fp1  rp1  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm17  fn1  rn1  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* precharge
+xm18  fp1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm19  fn1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* falling nodes inverted for the latch tails
+xm20  fp1b fp1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm21  fp1b fp1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm22  fn1b fn1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm23  fn1b fn1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Latch
+* ------------------------------------------------------------------------------
+* cross-coupled pair on the latch nodes LP and LN, sources released only by a preamplifier path
+xm24  lp   ln   sp   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm25  ln   lp   sn   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm26  lp   ln   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm27  ln   lp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* nMOS path tails
+xm28  sn   rp   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm33  sp   rn   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* pMOS path tails, so regeneration can start where the nMOS pair is weak
+xm34  sn   fn1b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm35  sp   fp1b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* precharge high, so the SR latch holds through reset
+xm36  lp   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm37  ln   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* Tail equaliser. SP and SN float in reset and would otherwise keep 0.6 mV of
+* the last decision.
+xm38  sp   ck   sn   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Output buffers
+* ------------------------------------------------------------------------------
+* The latch nodes see two equal inverters in the same state every cycle. Loaded
+* by the SR latch directly, they saw a load that follows its state, and the
+* common-mode fall at tap 7 turned that into 1.1 mV of hysteresis.
+xm50  lpb  lp   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm51  lpb  lp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm52  lnb  ln   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm53  lnb  ln   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* second stage drives the SR latch
+xm54  outp lpb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xm55  outp lpb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xm56  outn lnb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xm57  outn lnb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* ------------------------------------------------------------------------------
+* Injection paths
+* ------------------------------------------------------------------------------
+* Each path is gated by the rising node of one side and the falling node of the other.
+* It then stays open twice the skew longer on the side that leads, and pulls its output.
+xm29  ln   rn1  jn   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm30  jn   fp1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm31  lp   rp1  jp   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm32  jp   fn1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Kickback compensation
+* ------------------------------------------------------------------------------
+* Channels that vanish as the input channels form. Two thirds follow the clock edge,
+* and one third follows the same side's stage 2 output, which swings against the input pair's drain.
+* nMOS, 2.4 um2 in all, as the input device
+xm40  ck   inp  ck   vss  sky130_fd_pr__nfet_01v8_lvt w=1.6  l=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm41  rp   inp  rp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.8  l=1    ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm42  ck   inn  ck   vss  sky130_fd_pr__nfet_01v8_lvt w=1.6  l=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm43  rn   inn  rn   vss  sky130_fd_pr__nfet_01v8_lvt w=0.8  l=1    ad=0.232 as=0.232 pd=2.18 ps=2.18
+* pMOS, 4.8 um2 in all, as the input device
+xm44  ckb  inp  ckb  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.6  l=2    ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm45  fp1  inp  fp1  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8  l=2    ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm46  ckb  inn  ckb  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.6  l=2    ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm47  fn1  inn  fn1  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8  l=2    ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+.ends habix_comparator
