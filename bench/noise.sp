@@ -79,13 +79,17 @@ cno7   no7    0      16f
 * noise moves slower than a conversion and is taken as offset. The figure at a
 * tap is the noise of the path that reaches stage 2 first, because that path
 * sets the decision. The held clocks bias the precharge devices as loads, whose
-* noise is counted too, so the estimate is high.
+* noise is counted too, so the estimate is high. A path that does not reach
+* stage 2 within the half cycle does not decide, and its noise is not run.
 .control
 set num_threads=1
 let worst = 0
 
 * integration times: FP falling and RP1 rising 0.75 V after CK
 save v(ck) v(vdd) v(xt1.xcomp.fp) v(xt1.xcomp.rp1) v(xn1.xcomp.fp) v(xn1.xcomp.rp1) v(xt4.xcomp.fp) v(xt4.xcomp.rp1) v(xn4.xcomp.fp) v(xn4.xcomp.rp1) v(xt7.xcomp.fp) v(xt7.xcomp.rp1) v(xn7.xcomp.fp) v(xn7.xcomp.rp1)
+let trp1 = 1
+let trp4 = 1
+let trp7 = 1
 tran 5p 8n
 let half = v(vdd)[0] / 2
 let swing = v(vdd)[0] - 0.75
@@ -119,33 +123,40 @@ let fpmid = vddv - 0.375
 dc vck1 0.6 1.8 0.005
 meas dc ckn when v(xn1.xcomp.fp)=$&fpmid
 set ckn = "$&ckn"
-dc vckb1 1.2 0 -0.005
-meas dc ckp when v(xn1.xcomp.rp1)=0.375
-set ckp = "$&ckp"
 setplot const
 destroy all
 alter vck1 dc = $ckn
-alter vckb1 dc = $ckp
 let tintn = $tintn1
 let tintp = $tintp1
 let fn = 1 / (2 * tintn)
-let fp = 1 / (2 * tintp)
 delete all
 noise v(xn1.xcomp.fp, xn1.xcomp.fn) vsig1 dec 20 1e6 $&fn
 set nn = "$&inoise_total"
 setplot const
 destroy all
-delete all
-noise v(xn1.xcomp.rn1, xn1.xcomp.rp1) vsig1 dec 20 1e6 $&fp
-set np = "$&inoise_total"
-setplot const
-destroy all
 let noisen = $nn * 1000
-let noisep = $np * 1000
+let noisep = 0
+
+* the pMOS path only where it reaches stage 2 within the half cycle
+if tintp < 2.5e-9
+  dc vckb1 1.2 0 -0.005
+  meas dc ckp when v(xn1.xcomp.rp1)=0.375
+  set ckp = "$&ckp"
+  setplot const
+  destroy all
+  alter vckb1 dc = $ckp
+  let fp = 1 / (2 * tintp)
+  delete all
+  noise v(xn1.xcomp.rn1, xn1.xcomp.rp1) vsig1 dec 20 1e6 $&fp
+  set np = "$&inoise_total"
+  setplot const
+  destroy all
+  let noisep = $np * 1000
+  echo "noise_tap1_pmos_mv = $&noisep"
+end
 let tintn = $tintn1
 let tintp = $tintp1
 echo "noise_tap1_nmos_mv = $&noisen"
-echo "noise_tap1_pmos_mv = $&noisep"
 let tintn_ns = tintn * 1e9
 let tintp_ns = tintp * 1e9
 echo "tint_tap1_nmos_ns = $&tintn_ns"
@@ -165,33 +176,40 @@ alter vckb1 dc = $vddtext
 dc vck4 0.6 1.8 0.005
 meas dc ckn when v(xn4.xcomp.fp)=$&fpmid
 set ckn = "$&ckn"
-dc vckb4 1.2 0 -0.005
-meas dc ckp when v(xn4.xcomp.rp1)=0.375
-set ckp = "$&ckp"
 setplot const
 destroy all
 alter vck4 dc = $ckn
-alter vckb4 dc = $ckp
 let tintn = $tintn4
 let tintp = $tintp4
 let fn = 1 / (2 * tintn)
-let fp = 1 / (2 * tintp)
 delete all
 noise v(xn4.xcomp.fp, xn4.xcomp.fn) vsig4 dec 20 1e6 $&fn
 set nn = "$&inoise_total"
 setplot const
 destroy all
-delete all
-noise v(xn4.xcomp.rn1, xn4.xcomp.rp1) vsig4 dec 20 1e6 $&fp
-set np = "$&inoise_total"
-setplot const
-destroy all
 let noisen = $nn * 1000
-let noisep = $np * 1000
+let noisep = 0
+
+* the pMOS path only where it reaches stage 2 within the half cycle
+if tintp < 2.5e-9
+  dc vckb4 1.2 0 -0.005
+  meas dc ckp when v(xn4.xcomp.rp1)=0.375
+  set ckp = "$&ckp"
+  setplot const
+  destroy all
+  alter vckb4 dc = $ckp
+  let fp = 1 / (2 * tintp)
+  delete all
+  noise v(xn4.xcomp.rn1, xn4.xcomp.rp1) vsig4 dec 20 1e6 $&fp
+  set np = "$&inoise_total"
+  setplot const
+  destroy all
+  let noisep = $np * 1000
+  echo "noise_tap4_pmos_mv = $&noisep"
+end
 let tintn = $tintn4
 let tintp = $tintp4
 echo "noise_tap4_nmos_mv = $&noisen"
-echo "noise_tap4_pmos_mv = $&noisep"
 let tintn_ns = tintn * 1e9
 let tintp_ns = tintp * 1e9
 echo "tint_tap4_nmos_ns = $&tintn_ns"
@@ -211,33 +229,40 @@ alter vckb4 dc = $vddtext
 dc vck7 0.6 1.8 0.005
 meas dc ckn when v(xn7.xcomp.fp)=$&fpmid
 set ckn = "$&ckn"
-dc vckb7 1.2 0 -0.005
-meas dc ckp when v(xn7.xcomp.rp1)=0.375
-set ckp = "$&ckp"
 setplot const
 destroy all
 alter vck7 dc = $ckn
-alter vckb7 dc = $ckp
 let tintn = $tintn7
 let tintp = $tintp7
 let fn = 1 / (2 * tintn)
-let fp = 1 / (2 * tintp)
 delete all
 noise v(xn7.xcomp.fp, xn7.xcomp.fn) vsig7 dec 20 1e6 $&fn
 set nn = "$&inoise_total"
 setplot const
 destroy all
-delete all
-noise v(xn7.xcomp.rn1, xn7.xcomp.rp1) vsig7 dec 20 1e6 $&fp
-set np = "$&inoise_total"
-setplot const
-destroy all
 let noisen = $nn * 1000
-let noisep = $np * 1000
+let noisep = 0
+
+* the pMOS path only where it reaches stage 2 within the half cycle
+if tintp < 2.5e-9
+  dc vckb7 1.2 0 -0.005
+  meas dc ckp when v(xn7.xcomp.rp1)=0.375
+  set ckp = "$&ckp"
+  setplot const
+  destroy all
+  alter vckb7 dc = $ckp
+  let fp = 1 / (2 * tintp)
+  delete all
+  noise v(xn7.xcomp.rn1, xn7.xcomp.rp1) vsig7 dec 20 1e6 $&fp
+  set np = "$&inoise_total"
+  setplot const
+  destroy all
+  let noisep = $np * 1000
+  echo "noise_tap7_pmos_mv = $&noisep"
+end
 let tintn = $tintn7
 let tintp = $tintp7
 echo "noise_tap7_nmos_mv = $&noisen"
-echo "noise_tap7_pmos_mv = $&noisep"
 let tintn_ns = tintn * 1e9
 let tintp_ns = tintp * 1e9
 echo "tint_tap7_nmos_ns = $&tintn_ns"

@@ -1,0 +1,116 @@
+==============================
+Habix design notes and failures
+==============================
+
+1. Input device thresholds
+==========================
+
+The thresholds of the input devices were read from single-device operating
+points before sizing. Each device sat at 0.8 V of drain-source voltage with its
+source on its rail. The table gives the BSIM threshold and a constant-current
+threshold at 100 nA x W/L.
+
+=========================================  ==========  ==========  ==========  ==========
+Device                                     BSIM, tt    BSIM, ss    100 nA, tt  100 nA, ss
+                                           27 C        -40 C       27 C        -40 C
+=========================================  ==========  ==========  ==========  ==========
+nfet_01v8_lvt, W 2.4 um, L 1 um            0.488 V     0.569 V     0.434 V     0.510 V
+nfet_01v8_lvt, W 2.4 um, L 0.15 um         0.552 V     0.688 V
+pfet_01v8_lvt, W 2.4 um, L 2 um            0.419 V     0.643 V     0.443 V     0.659 V
+pfet_01v8, W 2.4 um, L 0.15 um             0.655 V     0.899 V
+=========================================  ==========  ==========  ==========  ==========
+
+At ss, 1.62 V and -40 C, the long nMOS pair has about 0.10 V of overdrive at
+tap 1 (0.6125 V) by the constant-current threshold, and the short device would
+have none. The pMOS pair has 0.63 V of source-gate voltage at tap 7 against
+0.66 V of threshold, so it is off there. The plan's reading of both ends holds.
+
+2. Failures met in the first cut
+================================
+
+Each failure below was met in a run of the first-cut circuit. Runs are
+``signoff sim signoff/habix.toml BENCH --corner CORNER`` unless named otherwise.
+
+2.1 Hysteresis from the SR latch load
+-------------------------------------
+
+The decision bench at tt stopped with two decisions at tap 7 that did not flip
+one cycle after a history 1 mV on the other side. A comparator-only run with a
+trip-point bisection after a 5 mV history gave trip points of -0.57 mV and
++0.56 mV with the SR latch on OUTP and OUTN, and 0.003 mV with equal 3 fF loads.
+The NAND inputs load the latch nodes by the state that the SR latch holds, and
+at tap 7 the latch nodes fall together by about 0.9 V before they part, so the
+small load difference becomes a differential signal. Two equal inverters were
+placed between the latch nodes and each output. They are in the same state at
+the start of every decision, and the same run then gave 0.003 mV either way.
+
+2.2 Floating latch tails
+------------------------
+
+SP and SN float in reset and kept 0.3 mV each of the last decision at tap 7,
+seen as node voltages just before the next edge after opposite histories. An
+equalising pMOS on CK was added. It did not change the trip points of 2.1 by
+more than the 20 uV bisection step, so the SR latch load was the cause there.
+
+2.3 Input settling in the decision bench
+----------------------------------------
+
+Through 1 kohm into 1 pF, a 4 mV step on the CLK falling edge still leaves
+0.46 mV 2.5 ns later. With the 2 mV history of the decision bench, that left
+0.3 mV of margin for the history decision to flip, and taps 1 and 7 failed at
+tt. The slice benches now drive the input through 250 ohm into 1 pF, which
+settles to 10 uV within the half cycle. The macro benches keep 1 kohm.
+
+2.4 Transient step failure in the ramp
+--------------------------------------
+
+After the output buffers of 2.1 were added, the tt ramp stopped at 51 ns with
+"Timestep too small". Every simulation now runs with method=gear, set once in
+the configuration, and the ramp completes at every corner.
+
+2.5 Encoder setup at ss_n40C_1v60
+---------------------------------
+
+The first mapping of the ones count used xor3 and maj3 cells and had -0.62 ns
+of setup slack at ss_n40C_1v60 with THERM arriving 1.6 ns after the clock.
+xor3, xnor3 and maj3 were left out of the mapping, and the same OpenSTA run gave
++0.265 ns of setup and +0.267 ns of hold slack. These figures come from the
+synthesised netlist with an ideal clock and no wiring, run by ``make sta``.
+
+2.6 Loser dip in the comparator latch
+-------------------------------------
+
+At tap 7 the losing latch node falls to 0.83 V to 1.0 V before it recovers
+(comparator-only runs at 1 mV, all three corners), about half the supply. The
+output buffers of 2.1 now take that swing, not the SR latch. It is recorded
+because a larger common-mode fall would reach the buffer threshold.
+
+3. Rows still missed
+====================
+
+The rows below are missed by the first cut and are listed in signoff/pending.
+Each figure names its run and is taken on the schematic.
+
+=================  =============  ==============================================
+Row                Figure         Cause as far as found
+=================  =============  ==============================================
+kickback           57 mV, tt      Residual channel and overlap charge of seven
+                                  slices, largest at 0.55 V where the pMOS pair
+                                  and its compensation carry the most charge.
+                                  The clock-edge and stage 2 split of the
+                                  compensation devices is in the circuit. The
+                                  devices have not yet been sized against the
+                                  one-slice sweep.
+transitions        0.31 LSB, ff   The transitions sit 4 mV to 16 mV high at
+                                  ff_hot, where the kick of seven slices has not
+                                  settled on VIN by the next decision.
+power              1.09 mW, tt    Not yet broken down by block.
+noise              2.4 mV, tt     The held clocks bias the precharge devices as
+                                  loads, whose noise is counted, and the pMOS
+                                  path decides at tap 1.
+offset_tap1        12.0 mV, tt    The pMOS pair decides at tap 1, as the plan's
+                                  review found, and its length has not been
+                                  grown yet.
+offset_tap7        8.6 mV, tt     The latch and stage 2 offset, referred through
+                                  the low preamplifier gain at tap 7.
+=================  =============  ==============================================

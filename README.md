@@ -1,0 +1,86 @@
+# Habix
+
+Habix is a 3-bit flash quantizer macro on SKY130, the coarse stage of a flash-assisted SAR ADC. Seven comparator slices compare VIN with the taps of a res_high_po ladder on every rising edge of a 200 MHz clock. Each slice holds its decision in an SR latch, and a ones-counting encoder on sky130_fd_sc_hd registers the 3-bit code on the next rising edge. The comparator is the modified three-stage dynamic comparator of "Three-Stage Comparator and Its Modified Version, and the Edge-Race Comparator" (Section 3.0, Fig. 2), with complementary preamplifiers whose kickback cancels and pulsed injection paths in the latch.
+
+This is a first cut. The whole circuit works at the typical corner on transistors. Several rows of the specification are still missed, and the layout, the behavioural model and the encoder flow are not built yet. signoff/pending lists every open item with its reason.
+
+## 1. Block diagram
+
+```
+ REFP ─50Ω─┬──R──┬──R──┬─ ··· ─┬──R──┬── REFN ─50Ω─      habix_ladder: 8 x res_high_po_2p85,
+           │   TAP7  TAP6      TAP1  │                    2.4 pF cap_mim_m3_1 from each tap to VSS
+ VIN ─1kΩ─┬┴─────┼─────┼── ··· ─┼────┘
+        1pF  [slice 7][slice 6] [slice 1]                habix_slice: habix_comparator + habix_srlatch
+              │ THERM6 │ THERM5  │ THERM0
+              └────────┴── ··· ──┴──► habix_encoder ──► CODE[2:0]   (ones count, 3 flip-flops)
+ CLK ──► habix_clkgen ──► CK, CKB to the slices, CK to the encoder
+```
+
+## 2. Pins
+
+The macro pins are listed below. Slice k compares VIN with TAPk and drives THERM[k-1].
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| VIN | analog in | 0.55 V to 1.05 V, from 1 kΩ into the 1 pF DAC node |
+| REFP, REFN | analog in | 1.05 V and 0.55 V, each through 50 Ω |
+| CLK | in | 200 MHz, high is evaluation |
+| RST_N | in | active-low asynchronous reset of the code register |
+| THERM[6:0] | out | 1 when VIN is above the tap, held until the next decision |
+| CODE[2:0] | out | ones count of THERM, registered on the next rising CLK edge |
+
+## 3. Results
+
+The table gives the figures of the first cut. Every figure is from the schematic (no layout is drawn yet), run with `signoff sim signoff/habix.toml BENCH --corner CORNER` on the commit that adds this table. Mismatch rows are 30 fixed-seed samples at the typical corner at each temperature.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function: ramp code errors | 0 | 0 | 0 | 0 | met |
+| transitions: worst transition error | 0.3 LSB | 0.125 LSB | 0.0625 LSB | 0.3125 LSB | missed at ff_hot |
+| kickback: peak on VIN, seven slices | 5 mV | 56.9 mV | 33.7 mV | 81.1 mV | missed |
+| power at 200 MS/s | 1 mW | 1.093 mW | | | missed |
+| decision_time at 1 mV, from CK at the slice | 2.0 ns | 0.873 ns | 1.658 ns | 0.621 ns | met |
+| noise, .noise estimate | 1 mV rms | 2.37 mV | 2.52 mV | | missed |
+| offset_tap1 sigma, -40 / 27 / 85 C | 7 mV | 10.9 / 12.0 / 11.2 mV | | | missed |
+| offset_tap4 sigma, -40 / 27 / 85 C | 7 mV | 5.63 / 5.80 / 6.01 mV | | | met |
+| offset_tap7 sigma, -40 / 27 / 85 C | 7 mV | 8.27 / 8.42 / 8.64 mV | | | missed |
+| kickback_ratio (stretch) | at least 4 | 0.35 | | | missed |
+| model_agreement, sndr, encoder and flow rows | | | | | not built |
+
+Blank cells were not run for this table; CI runs every corner of every row and prints the figures. Encoder setup slack at ss_n40C_1v60, from OpenSTA on the synthesised netlist with THERM at 1.6 ns (`make sta`), is +0.265 ns, a feasibility figure.
+
+## 4. Set-up and use
+
+Two commands do the whole set-up from a clean clone. The first runs the main job, the whole circuit on a 128-step ramp at tt. The second runs the tests that CI runs: the pytest tests of the measurement code and `signoff run` on each configuration in signoff/.
+
+```
+make sim
+make test
+```
+
+The project needs `signoff`, the project's sign-off tool, installed on PATH, with ngspice, Yosys (with read_slang) and OpenSTA, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Python packages (numpy, pytest) and any missing Debian tools, then calls `make test`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stand in signoff/pending, the run ends SIGNOFF OPEN.
+
+Other targets are `make sta` (OpenSTA on the synthesised encoder at ss_n40C_1v60) and `make kick-sweep` (one slice against VIN, `CORNER=tt` by default).
+
+## 5. Kickback of one slice against VIN
+
+One habix_slice, with the clock driver, its input through 1 kΩ into 1 pF and its reference input 10 mV above the input through 500 Ω into 2.4 pF, gives the peak disturbance below on its own input node. Cycles 3 to 8 are judged against the level 20 ps before each CLK edge. The run is `make kick-sweep` at tt on the schematic.
+
+| VIN (V) | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 | 0.95 | 1.00 | 1.05 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| peak (mV) | 9.66 | 8.54 | 7.37 | 6.18 | 5.58 | 5.15 | 4.67 | 4.15 | 3.55 | 3.00 | 3.97 |
+
+The kick is largest at the low end, where the pMOS pair and its compensation devices hold the most channel charge. It has not been run at ss_cold or ff_hot yet.
+
+## 6. Files
+
+| Folder | Content |
+|---|---|
+| spice/ | one hand-written subcircuit a block; habix_encoder.spice is generated |
+| rtl/, syn/ | encoder SystemVerilog, its Yosys script, netlist writer and STA script |
+| bench/ | ngspice testbenches, one a row of the specification, and the ramp source writer |
+| habix/ | measurement code for the ramp, kickback and power benches |
+| tests/ | pytest tests of the measurement code, with their cases in tests/cases/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table, design notes and failures |
