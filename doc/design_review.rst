@@ -2,11 +2,10 @@
 Habix design review results
 ===========================
 
-The plan was reviewed before design work by readers who had only the
-requirements and the plan, and later by a second reading of the plan. Each
-finding below was worked as a concrete case. The table gives the failing case,
+The architecture was reviewed against the requirements before design work,
+and again later. Each finding below is a concrete failing case. The table gives the failing case,
 its severity, the fix taken and the test or run that covers it. Findings 12 and
-13 come from the second reading.
+13 come from the second review.
 
 =====  ========  ===========================================  ===========================================  =============================================
 No.    Severity  Failing case                                 Fix                                          Covered by

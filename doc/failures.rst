@@ -23,7 +23,8 @@ pfet_01v8, W 2.4 um, L 0.15 um             0.655 V     0.899 V
 At ss, 1.62 V and -40 C, the long nMOS pair has about 0.10 V of overdrive at
 tap 1 (0.6125 V) by the constant-current threshold, and the short device would
 have none. The pMOS pair has 0.63 V of source-gate voltage at tap 7 against
-0.66 V of threshold, so it is off there. The plan's reading of both ends holds.
+0.66 V of threshold, so it is off there. Both ends are as the design review
+expected.
 
 2. Failures met in the first cut
 ================================
@@ -108,7 +109,7 @@ power              1.09 mW, tt    Not yet broken down by block.
 noise              2.4 mV, tt     The held clocks bias the precharge devices as
                                   loads, whose noise is counted, and the pMOS
                                   path decides at tap 1.
-offset_tap1        12.0 mV, tt    The pMOS pair decides at tap 1, as the plan's
+offset_tap1        12.0 mV, tt    The pMOS pair decides at tap 1, as the design
                                   review found, and its length has not been
                                   grown yet.
 offset_tap7        8.6 mV, tt     The latch and stage 2 offset, referred through

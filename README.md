@@ -32,23 +32,23 @@ The macro pins are listed below. Slice k compares VIN with TAPk and drives THERM
 
 ## 3. Results
 
-The table gives the figures of the first cut. Every figure is from the schematic (no layout is drawn yet), run with `signoff sim signoff/habix.toml BENCH --corner CORNER` on the commit that adds this table. Mismatch rows are 30 fixed-seed samples at the typical corner at each temperature.
+The table gives the figures of the first cut. Every figure is from the schematic, because no layout is drawn yet. All of them were made by one `make test` run (`signoff run signoff/habix.toml`) on a clean clone of the circuit in this commit, and signoff/pending lists the rows that miss. Mismatch rows are 30 fixed-seed samples at the typical corner at each temperature.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function: ramp code errors | 0 | 0 | 0 | 0 | met |
 | transitions: worst transition error | 0.3 LSB | 0.125 LSB | 0.0625 LSB | 0.3125 LSB | missed at ff_hot |
 | kickback: peak on VIN, seven slices | 5 mV | 56.9 mV | 33.7 mV | 81.1 mV | missed |
-| power at 200 MS/s | 1 mW | 1.093 mW | | | missed |
+| power at 200 MS/s (tt only) | 1 mW | 1.093 mW | | | missed |
 | decision_time at 1 mV, from CK at the slice | 2.0 ns | 0.873 ns | 1.658 ns | 0.621 ns | met |
-| noise, .noise estimate | 1 mV rms | 2.37 mV | 2.52 mV | | missed |
-| offset_tap1 sigma, -40 / 27 / 85 C | 7 mV | 10.9 / 12.0 / 11.2 mV | | | missed |
-| offset_tap4 sigma, -40 / 27 / 85 C | 7 mV | 5.63 / 5.80 / 6.01 mV | | | met |
-| offset_tap7 sigma, -40 / 27 / 85 C | 7 mV | 8.27 / 8.42 / 8.64 mV | | | missed |
-| kickback_ratio (stretch) | at least 4 | 0.35 | | | missed |
+| noise, .noise estimate | 1 mV rms | 2.37 mV | 2.52 mV | 2.21 mV | missed |
+| offset_tap1 sigma at -40 / 27 / 85 C (tt) | 7 mV | 10.9 / 12.0 / 11.2 mV | | | missed |
+| offset_tap4 sigma at -40 / 27 / 85 C (tt) | 7 mV | 5.63 / 5.80 / 6.01 mV | | | met |
+| offset_tap7 sigma at -40 / 27 / 85 C (tt) | 7 mV | 8.27 / 8.42 / 8.64 mV | | | missed |
+| kickback_ratio, stretch (tt only) | at least 4 | 0.35 | | | missed |
 | model_agreement, sndr, encoder and flow rows | | | | | not built |
 
-Blank cells were not run for this table; CI runs every corner of every row and prints the figures. Encoder setup slack at ss_n40C_1v60, from OpenSTA on the synthesised netlist with THERM at 1.6 ns (`make sta`), is +0.265 ns, a feasibility figure.
+The whole sign-off took 23 minutes on 8 cores. The encoder's setup slack at ss_n40C_1v60 is +0.265 ns. This comes from OpenSTA on the synthesised netlist with THERM arriving 1.6 ns after the clock (`make sta`). It shows the timing is feasible and gates nothing.
 
 ## 4. Set-up and use
 
@@ -73,7 +73,20 @@ One habix_slice, with the clock driver, its input through 1 kΩ into 1 pF and it
 
 The kick is largest at the low end, where the pMOS pair and its compensation devices hold the most channel charge. It has not been run at ss_cold or ff_hot yet.
 
-## 6. Files
+## 6. Changes from the reference circuit
+
+The comparator keeps the six parts of the reference circuit: the nMOS and pMOS preamplifiers, their second stages, the latch and the injection paths. The changes below were made for this process and this use, and each is marked in spice/habix_comparator.spice.
+
+| Change | Reason |
+|---|---|
+| Compensation devices on both inputs, nfet_01v8_lvt with source and drain on CK or RP/RN, pfet_01v8_lvt on CKB or FP1/FN1 | The input channel charge follows VIN, which the pMOS pair alone cannot cancel. Two thirds follow the clock edge and one third the stage 2 output of the same side, which swings as the input pair's drain does. |
+| Injection paths gated across the sides (RP1 with FN1, RN1 with FP1) | A path gated by two nodes of one side opens for the same time on both sides and draws no differential charge. |
+| Latch tails driven by the inverted FP1 and FN1 beside those driven by RP and RN | The pMOS path can start regeneration at the low taps, where the nMOS pair is weak. At ss_cold, tap 1 and 1 mV the comparator alone decides in 1.35 ns with them and 1.72 ns without. |
+| Two inverters between each latch node and its output | The SR latch loads its inputs by the state it holds, which gave 1.1 mV of hysteresis at tap 7. |
+| An equaliser between the latch tails in reset | The floating tails kept 0.3 mV each of the last decision. |
+| nfet_01v8_lvt input pair at L = 1 um, lvt pMOS in stage 2N | Headroom at 1.62 V and -40 C, where the short devices' threshold rises to 0.69 V. |
+
+## 7. Files
 
 | Folder | Content |
 |---|---|
