@@ -18,8 +18,12 @@ cckb   ckb    0      60f
 * Tap 1
 * ------------------------------------------------------------------------------
 * timing slice, clocked, for the integration times
-vti1   ti1    0      dc 0.6130
-vtr1   tr1    0      dc 0.6125
+vti1   tis1   0      dc 0.6130
+rti1   tis1   ti1    250
+cti1   ti1    0      1p
+vtr1   trs1   0      dc 0.6125
+rtr1   trs1   tr1    500
+ctr1   tr1    0      2.4p
 xt1    vdd 0 ti1 tr1 ck ckb to1 habix_slice
 cto1   to1    0      16f
 
@@ -37,8 +41,12 @@ cno1   no1    0      16f
 * Tap 4
 * ------------------------------------------------------------------------------
 * timing slice, clocked, for the integration times
-vti4   ti4    0      dc 0.8005
-vtr4   tr4    0      dc 0.8000
+vti4   tis4   0      dc 0.8005
+rti4   tis4   ti4    250
+cti4   ti4    0      1p
+vtr4   trs4   0      dc 0.8000
+rtr4   trs4   tr4    500
+ctr4   tr4    0      2.4p
 xt4    vdd 0 ti4 tr4 ck ckb to4 habix_slice
 cto4   to4    0      16f
 
@@ -56,8 +64,12 @@ cno4   no4    0      16f
 * Tap 7
 * ------------------------------------------------------------------------------
 * timing slice, clocked, for the integration times
-vti7   ti7    0      dc 0.9880
-vtr7   tr7    0      dc 0.9875
+vti7   tis7   0      dc 0.9880
+rti7   tis7   ti7    250
+cti7   ti7    0      1p
+vtr7   trs7   0      dc 0.9875
+rtr7   trs7   tr7    500
+ctr7   tr7    0      2.4p
 xt7    vdd 0 ti7 tr7 ck ckb to7 habix_slice
 cto7   to7    0      16f
 
@@ -120,6 +132,8 @@ let vddv = $vddtext
 let fpmid = vddv - 0.375
 
 * tap 1: clock levels that hold FP and RP1 at mid-swing
+delete all
+save v(xn1.xcomp.fp)
 dc vck1 0.6 1.8 0.005
 meas dc ckn when v(xn1.xcomp.fp)=$&fpmid
 set ckn = "$&ckn"
@@ -139,6 +153,8 @@ let noisep = 0
 
 * the pMOS path only where it reaches stage 2 within the half cycle
 if tintp < 2.5e-9
+  delete all
+  save v(xn1.xcomp.rp1)
   dc vckb1 1.2 0 -0.005
   meas dc ckp when v(xn1.xcomp.rp1)=0.375
   set ckp = "$&ckp"
@@ -173,6 +189,8 @@ alter vck1 dc = 0
 alter vckb1 dc = $vddtext
 
 * tap 4: clock levels that hold FP and RP1 at mid-swing
+delete all
+save v(xn4.xcomp.fp)
 dc vck4 0.6 1.8 0.005
 meas dc ckn when v(xn4.xcomp.fp)=$&fpmid
 set ckn = "$&ckn"
@@ -192,6 +210,8 @@ let noisep = 0
 
 * the pMOS path only where it reaches stage 2 within the half cycle
 if tintp < 2.5e-9
+  delete all
+  save v(xn4.xcomp.rp1)
   dc vckb4 1.2 0 -0.005
   meas dc ckp when v(xn4.xcomp.rp1)=0.375
   set ckp = "$&ckp"
@@ -226,6 +246,8 @@ alter vck4 dc = 0
 alter vckb4 dc = $vddtext
 
 * tap 7: clock levels that hold FP and RP1 at mid-swing
+delete all
+save v(xn7.xcomp.fp)
 dc vck7 0.6 1.8 0.005
 meas dc ckn when v(xn7.xcomp.fp)=$&fpmid
 set ckn = "$&ckn"
@@ -245,6 +267,8 @@ let noisep = 0
 
 * the pMOS path only where it reaches stage 2 within the half cycle
 if tintp < 2.5e-9
+  delete all
+  save v(xn7.xcomp.rp1)
   dc vckb7 1.2 0 -0.005
   meas dc ckp when v(xn7.xcomp.rp1)=0.375
   set ckp = "$&ckp"

@@ -46,5 +46,6 @@ No.    Severity  Failing case                                 Fix               
 13     serious   The latch tails wait for RP and RN, so at    A tail device driven by the inverted FP1 or  decision_time at ss_cold: 1.66 ns at tap 1.
                  ss_cold and tap 1 the pMOS path cannot       FN1 of the same decision beside each RP or   A comparator-only run at ss_cold, tap 1 and
                  start regeneration, 2.3 ns against 2.0 ns.   RN device.                                   1 mV gave 1.35 ns with these devices and
-                                                                                                           1.72 ns without them.
+                                                                                                           1.72 ns without them, in a scratch run on
+                                                                                                           a copy that is not kept in the project.
 =====  ========  ===========================================  ===========================================  =============================================

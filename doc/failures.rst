@@ -8,7 +8,8 @@ Habix design notes and failures
 The thresholds of the input devices were read from single-device operating
 points before sizing. Each device sat at 0.8 V of drain-source voltage with its
 source on its rail. The table gives the BSIM threshold and a constant-current
-threshold at 100 nA x W/L.
+threshold at 100 nA x W/L, from ``signoff sim signoff/habix.toml thresholds``
+(bench/design/thresholds.sp) at tt and ss_cold.
 
 =========================================  ==========  ==========  ==========  ==========
 Device                                     BSIM, tt    BSIM, ss    100 nA, tt  100 nA, ss
@@ -16,8 +17,8 @@ Device                                     BSIM, tt    BSIM, ss    100 nA, tt  1
 =========================================  ==========  ==========  ==========  ==========
 nfet_01v8_lvt, W 2.4 um, L 1 um            0.488 V     0.569 V     0.434 V     0.510 V
 nfet_01v8_lvt, W 2.4 um, L 0.15 um         0.552 V     0.688 V
-pfet_01v8_lvt, W 2.4 um, L 2 um            0.419 V     0.643 V     0.443 V     0.659 V
-pfet_01v8, W 2.4 um, L 0.15 um             0.655 V     0.899 V
+pfet_01v8_lvt, W 2.4 um, L 2 um            0.419 V     0.643 V     0.445 V     0.659 V
+pfet_01v8, W 2.4 um, L 0.15 um             0.680 V     0.901 V
 =========================================  ==========  ==========  ==========  ==========
 
 At ss, 1.62 V and -40 C, the long nMOS pair has about 0.10 V of overdrive at
@@ -36,14 +37,17 @@ Each failure below was met in a run of the first-cut circuit. Runs are
 -------------------------------------
 
 The decision bench at tt stopped with two decisions at tap 7 that did not flip
-one cycle after a history 1 mV on the other side. A comparator-only run with a
+one cycle after a history 1 mV on the other side. A comparator-only deck with a
 trip-point bisection after a 5 mV history gave trip points of -0.57 mV and
 +0.56 mV with the SR latch on OUTP and OUTN, and 0.003 mV with equal 3 fF loads.
+That deck was a scratch run and is not kept in the project.
 The NAND inputs load the latch nodes by the state that the SR latch holds, and
 at tap 7 the latch nodes fall together by about 0.9 V before they part, so the
 small load difference becomes a differential signal. Two equal inverters were
 placed between the latch nodes and each output. They are in the same state at
 the start of every decision, and the same run then gave 0.003 mV either way.
+The decision bench now finds equal rising and falling trip points, within its
+20 uV step, at every tap and corner.
 
 2.2 Floating latch tails
 ------------------------
@@ -78,7 +82,16 @@ xor3, xnor3 and maj3 were left out of the mapping, and the same OpenSTA run gave
 +0.265 ns of setup and +0.267 ns of hold slack. These figures come from the
 synthesised netlist with an ideal clock and no wiring, run by ``make sta``.
 
-2.6 Loser dip in the comparator latch
+2.6 Duplicate time stamps in the written waveforms
+--------------------------------------------------
+
+The first tt ramp ran to its end, but the ramp measurement refused the
+waveform file because two rows carried the same time. ngspice's wrdata prints
+times to eight digits, and the simulator's own steps near an edge were finer.
+Every bench now linearises its saved vectors onto a fixed step before it writes
+them, and the measurement still refuses a time that does not increase.
+
+2.7 Loser dip in the comparator latch
 -------------------------------------
 
 At tap 7 the losing latch node falls to 0.83 V to 1.0 V before it recovers

@@ -12,7 +12,7 @@ xm1   fp   inp  tn   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1    ad=0.696 as=
 xm2   fn   inn  tn   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1    ad=0.696 as=0.696 pd=5.38 ps=5.38
 * tail well above the pair's current, so the pair sets the integration rate
 xm3   tn   ck   vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-* precharge
+* precharge, small so CK sees little load; 2.5 ns of reset is ample
 xm4   fp   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xm5   fn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
@@ -22,7 +22,7 @@ xm5   fn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=
 * lvt, so FP need only fall about 0.75 V at the slow cold corner
 xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
-* discharge in reset
+* discharge in reset, minimum width to keep RP light
 xm8   rp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm9   rn   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -30,24 +30,28 @@ xm9   rn   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * Stage 1P: pMOS preamplifier, RP1 and RN1 rise
 * ------------------------------------------------------------------------------
 * width equal to the nMOS pair, so the rising drains return the overlap charge of the falling ones
-* L of 2 um for 4.8 um2 a device, set by offset at the low taps where this pair decides
+* L of 2 um for 4.8 um2 a device, a first cut; it grows until tap 1, where this
+* pair decides, meets its offset limit
 xm11  rp1  inp  tp   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2    ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm12  rn1  inn  tp   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2    ad=0.696 as=0.696 pd=5.38 ps=5.38
+* tail well above the pair's current, as in stage 1N
 xm13  tp   ckb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-* discharge in reset
+* discharge in reset, minimum width
 xm14  rp1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm15  rn1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Stage 2P: RP1 and RN1 turn FP1 and FN1 down
 * ------------------------------------------------------------------------------
+* lvt, so RP1 need only rise about 0.55 V before FP1 starts to fall
 xm16  fp1  rp1  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm17  fn1  rn1  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-* precharge
+* precharge, as in stage 1N
 xm18  fp1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xm19  fn1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* falling nodes inverted for the latch tails
+* falling nodes inverted for the latch tails, minimum nMOS and a 1 um pMOS for
+* a fast rising edge
 xm20  fp1b fp1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm21  fp1b fp1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm22  fn1b fn1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -56,25 +60,28 @@ xm23  fn1b fn1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
-* cross-coupled pair on the latch nodes LP and LN, sources released only by a preamplifier path
+* cross-coupled pair on the latch nodes LP and LN, sources released only by a
+* preamplifier path; near minimum size to keep the latch nodes light
 xm24  lp   ln   sp   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm25  ln   lp   sn   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm26  lp   ln   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm27  ln   lp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* nMOS path tails
+* nMOS path tails, as wide as the cross-coupled nMOS
 xm28  sn   rp   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm33  sp   rn   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-* pMOS path tails, so regeneration can start where the nMOS pair is weak
+* pMOS path tails, so regeneration can start where the nMOS pair is weak; sized
+* as the nMOS path tails so neither path dominates the offset
 xm34  sn   fn1b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm35  sp   fp1b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* precharge high, so the SR latch holds through reset
+* precharge high, so the SR latch holds through reset; as wide as the
+* cross-coupled pMOS
 xm36  lp   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm37  ln   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Tail equaliser. SP and SN float in reset and would otherwise keep 0.6 mV of
-* the last decision.
+* Tail equaliser, minimum size. SP and SN float in reset and would otherwise
+* keep 0.6 mV of the last decision.
 xm38  sp   ck   sn   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
@@ -83,11 +90,12 @@ xm38  sp   ck   sn   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * The latch nodes see two equal inverters in the same state every cycle. Loaded
 * by the SR latch directly, they saw a load that follows its state, and the
 * common-mode fall at tap 7 turned that into 1.1 mV of hysteresis.
+* First stage at minimum size to load the latch nodes lightly. The second stage
+* drives the SR latch, whose inputs are 2.2 fF.
 xm50  lpb  lp   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm51  lpb  lp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm52  lnb  ln   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm53  lnb  ln   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* second stage drives the SR latch
 xm54  outp lpb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xm55  outp lpb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xm56  outn lnb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
@@ -98,6 +106,8 @@ xm57  outn lnb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.3  l=0.15 ad=0.377 as=
 * ------------------------------------------------------------------------------
 * Each path is gated by the rising node of one side and the falling node of the other.
 * It then stays open twice the skew longer on the side that leads, and pulls its output.
+* 0.5 um each, half the latch tails, so the paths speed the decision without
+* setting the offset
 xm29  ln   rn1  jn   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm30  jn   fp1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm31  lp   rp1  jp   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

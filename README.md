@@ -81,7 +81,7 @@ The comparator keeps the six parts of the reference circuit: the nMOS and pMOS p
 |---|---|
 | Compensation devices on both inputs, nfet_01v8_lvt with source and drain on CK or RP/RN, pfet_01v8_lvt on CKB or FP1/FN1 | The input channel charge follows VIN, which the pMOS pair alone cannot cancel. Two thirds follow the clock edge and one third the stage 2 output of the same side, which swings as the input pair's drain does. |
 | Injection paths gated across the sides (RP1 with FN1, RN1 with FP1) | A path gated by two nodes of one side opens for the same time on both sides and draws no differential charge. |
-| Latch tails driven by the inverted FP1 and FN1 beside those driven by RP and RN | The pMOS path can start regeneration at the low taps, where the nMOS pair is weak. At ss_cold, tap 1 and 1 mV the comparator alone decides in 1.35 ns with them and 1.72 ns without. |
+| Latch tails driven by the inverted FP1 and FN1 beside those driven by RP and RN | The pMOS path can start regeneration at the low taps, where the nMOS pair is weak. At ss_cold, tap 1 and 1 mV the comparator alone decided in 1.35 ns with them and 1.72 ns without, in a scratch schematic run on a copy that is not kept in the project. |
 | Two inverters between each latch node and its output | The SR latch loads its inputs by the state it holds, which gave 1.1 mV of hysteresis at tap 7. |
 | An equaliser between the latch tails in reset | The floating tails kept 0.3 mV each of the last decision. |
 | nfet_01v8_lvt input pair at L = 1 um, lvt pMOS in stage 2N | Headroom at 1.62 V and -40 C, where the short devices' threshold rises to 0.69 V. |
