@@ -15,6 +15,9 @@ xm3   tn   ck   vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=
 * precharge, small so CK sees little load; 2.5 ns of reset is ample
 xm4   fp   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xm5   fn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Tail held at VDD in reset, so the pair is fully off before every edge. A
+* floating tail drifts through the half cycle by an amount that follows VIN.
+xm39  tn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Stage 2N: FP and FN turn RP and RN up
@@ -39,6 +42,8 @@ xm13  tp   ckb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=
 * discharge in reset, minimum width
 xm14  rp1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm15  rn1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tail held at VSS in reset, as in stage 1N
+xm48  tp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Stage 2P: RP1 and RN1 turn FP1 and FN1 down

@@ -15,6 +15,7 @@ xm2   fn   inn  tn   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1    ad=0.696 as=
 xm3   tn   ck   vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xm4   fp   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xm5   fn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm39  tn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Stage 2N
