@@ -118,20 +118,4 @@ xm30  jn   fp1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=
 xm31  lp   rp1  jp   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm32  jp   fn1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ------------------------------------------------------------------------------
-* Kickback compensation
-* ------------------------------------------------------------------------------
-* Channels that vanish as the input channels form. Two thirds follow the clock edge,
-* and one third follows the same side's stage 2 output, which swings against the input pair's drain.
-* nMOS, 2.4 um2 in all, as the input device
-xm40  ck   inp  ck   vss  sky130_fd_pr__nfet_01v8_lvt w=1.6  l=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm41  rp   inp  rp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.8  l=1    ad=0.232 as=0.232 pd=2.18 ps=2.18
-xm42  ck   inn  ck   vss  sky130_fd_pr__nfet_01v8_lvt w=1.6  l=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm43  rn   inn  rn   vss  sky130_fd_pr__nfet_01v8_lvt w=0.8  l=1    ad=0.232 as=0.232 pd=2.18 ps=2.18
-* pMOS, 4.8 um2 in all, as the input device
-xm44  ckb  inp  ckb  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.6  l=2    ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm45  fp1  inp  fp1  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8  l=2    ad=0.232 as=0.232 pd=2.18 ps=2.18
-xm46  ckb  inn  ckb  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.6  l=2    ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm47  fn1  inn  fn1  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8  l=2    ad=0.232 as=0.232 pd=2.18 ps=2.18
-
 .ends habix_comparator

@@ -1,9 +1,9 @@
 * ==============================================================================
 * habix_comparator_nmos.spice : comparator without pMOS preamplifier, for kickback
 * ==============================================================================
-* Stage 1N, stage 2N, latch and nMOS compensation exactly as in habix_comparator.
-* Stage 1P, stage 2P, the injection paths, the pMOS path tails and the pMOS
-* compensation devices are left out. Used only by the kickback comparison.
+* Stage 1N, stage 2N and latch exactly as in habix_comparator. Stage 1P,
+* stage 2P, the injection paths and the pMOS path tails are left out. Used only
+* by the kickback comparison.
 
 .subckt habix_comparator_nmos vdd vss inp inn ck ckb outp outn
 
@@ -53,13 +53,5 @@ xm54  outp lpb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=
 xm55  outp lpb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xm56  outn lnb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xm57  outn lnb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-
-* ------------------------------------------------------------------------------
-* nMOS kickback compensation
-* ------------------------------------------------------------------------------
-xm40  ck   inp  ck   vss  sky130_fd_pr__nfet_01v8_lvt w=1.6  l=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm41  rp   inp  rp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.8  l=1    ad=0.232 as=0.232 pd=2.18 ps=2.18
-xm42  ck   inn  ck   vss  sky130_fd_pr__nfet_01v8_lvt w=1.6  l=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm43  rn   inn  rn   vss  sky130_fd_pr__nfet_01v8_lvt w=0.8  l=1    ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 .ends habix_comparator_nmos
