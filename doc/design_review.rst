@@ -39,13 +39,69 @@ No.    Severity  Failing case                                 Fix               
                  compensation.
 11     minor     At ff_hot the 50 ohm drop at taps 1 and 7    Lines set to 2.7 and 3.6 mV.                 transitions row at ff_hot.
                  is 2.6 mV.
-12     serious   Clock-edge compensation cannot cancel the    Each compensation device split, two thirds   kickback row at ss_cold, 0.55 V: 20 mV with
-                 channel charge that arrives as the drains    on CK or CKB and one third on the same       the split in place. Still missed and listed.
-                 swing; about 4 fC a slice is left at         side's stage 2 output.
-                 ss_cold and 0.55 V.
+12     serious   Clock-edge compensation cannot cancel the    Each compensation device split, two thirds   kickback row: 33.7 mV at ss_cold with the
+                 channel charge that arrives as the drains    on CK or CKB and one third on the same       split in place (the first cut's make test).
+                 swing; about 4 fC a slice is left at         side's stage 2 output. Carried into          The devices were later removed (review of
+                 ss_cold and 0.55 V.                          finding 15.                                  the first cut, item 2).
 13     serious   The latch tails wait for RP and RN, so at    A tail device driven by the inverted FP1 or  decision_time at ss_cold: 1.66 ns at tap 1.
                  ss_cold and tap 1 the pMOS path cannot       FN1 of the same decision beside each RP or   A comparator-only run at ss_cold, tap 1 and
                  start regeneration, 2.3 ns against 2.0 ns.   RN device.                                   1 mV gave 1.35 ns with these devices and
                                                                                                            1.72 ns without them, in a scratch run on
                                                                                                            a copy that is not kept in the project.
 =====  ========  ===========================================  ===========================================  =============================================
+
+Findings 14 to 18 come from the review of the revised plan, after the first
+cut had been measured. The table gives each with the run that now covers it.
+
+=====  ========  ===========================================  ===========================================  =============================================
+No.    Severity  Failing case                                 Fix                                          Covered by
+=====  ========  ===========================================  ===========================================  =============================================
+14     serious   A pair's sigma carries the square root of    Offset broken down by device before          offset_tap1, offset_tap4, offset_tap7 rows;
+                 2 over the kit's per-device figure, so the   resizing, and the pair's share bought back   the breakdown table in doc/offset.rst
+                 pMOS lvt pair alone gives 7.0 mV at tap 1.   with stage 2 and latch area.                 (make offset-breakdown).
+15     blocking  Compensation sized to the residual cannot    Three means measured at three corners,       kickback row; one-slice sweep at tt, ss_cold
+                 flatten a residual that is linear in VIN,    each recorded with its cost to the other     and ff_hot; doc/attempts/kickback.rst.
+                 and the balance point moves about 0.5 V      rows.                                        Still missed and listed.
+                 between ss_cold and ff_hot.
+16     serious   A compensation node that switches with the   Attempt A1 released full-area compensation   one-slice sweep at three corners; A1 made the
+                 tails empties early in its edge while the    from the inverted tail nodes.                kick worse at tt and ff_hot, with its peak at
+                 input channel fills late in its own.                                                      the reset edge (doc/attempts/kickback.rst).
+17     serious   Noise through the pMOS path at tap 1 and     Noise bench rebuilt at the integration       noise row at tt, ss_cold and ff_hot, each
+                 ff_hot: 1.34 mV against 1 mV.                operating point, each path estimated at      path printed with its held and transient
+                                                              every corner.                                currents and the formula estimate.
+18     serious   Full-area compensation breaks the power      Compensation devices removed; power split    power row at tt; make power-split.
+                 row.                                         by block from a kept run.
+=====  ========  ===========================================  ===========================================  =============================================
+
+Items R1 to R7 come from a review of the first cut as it landed, made by
+reading its netlists and benches and by scratch runs on a copy. The table
+gives each with its repair and the run that covers it.
+
+=====  ===========================================  ===========================================  =============================================
+No.    Failing case                                 Repair                                       Covered by
+=====  ===========================================  ===========================================  =============================================
+R1     The tail nodes TN and TP float in reset.     TN pulled to VDD on CK low (xm39) and TP     one-slice sweep at three corners
+       TP fell from 1.87 V to 1.29 V over the       pulled to VSS on CKB high (xm48), in         (doc/attempts/kickback.rst, section 1);
+       reset half cycle at tt and 0.55 V, so the    habix_comparator and in the same stage of    kickback_ratio row, which now compares like
+       pMOS channel was partly formed before the    habix_comparator_nmos.                       with like.
+       edge by an amount that follows VIN.
+R2     The compensation devices act at the clock    Removed from both comparators. The kick at   kick_sweep at tt (10.78 mV without, 10.70 mV
+       edge, before the input channels form, and    0.55 V and tt moved from 10.70 mV to         with); power row at tt (0.975 mW without);
+       cost about 115 uW of clock power.            10.78 mV.                                    doc/attempts/kickback.rst, attempt A1.
+R3     The noise bench held CK and CKB at           Rebuilt at the integration operating point   noise row at tt, ss_cold and ff_hot.
+       mid-level, which left the precharge and      with the integrating node held through an
+       reset devices partly on and the pair at a    inductor. It prints the held current beside
+       weak current.                                the transient mean and stays a .noise
+                                                    estimate.
+R4     Offset at taps 1 and 7 is far above what     Offset broken down by device sensitivity     offset rows; doc/offset.rst
+       the deciding pair alone gives.               (make offset-breakdown) before resizing.     (make offset-breakdown).
+R5     Power was 1.093 mW, split only in a          Power split by block from a kept run (make   power row at tt; make power-split.
+       scratch run.                                 power-split), compensation devices removed
+                                                    and the clock driver resized.
+R6     Not run: the kick sweep at ss_cold and       All run.                                     doc/attempts/kickback.rst; doc/crossings.rst;
+       ff_hot, the crossings, decision time with                                                 doc/injection.rst.
+       and without the injection paths, the
+       injection pulse tuned at ss_cold.
+R7     Finding 12 gave 20 mV at ss_cold where the   Finding 12 now gives the first cut's         this table.
+       README and signoff/pending gave 34 mV.       33.7 mV with the run that made it.
+=====  ===========================================  ===========================================  =============================================
