@@ -111,8 +111,9 @@ xm57  outn lnb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.3  l=0.15 ad=0.377 as=
 * ------------------------------------------------------------------------------
 * Each path is gated by the rising node of one side and the falling node of the other.
 * It then stays open twice the skew longer on the side that leads, and pulls its output.
-* 0.5 um each, half the latch tails, so the paths speed the decision without
-* setting the offset
+* 0.5 um each. At 1 mV the paths slow the decision at every width tried, least
+* at 0.42 um, but 0.42 um raises tap 1's offset sigma, so 0.5 um is kept
+* (Habix injection paths, Section 1.5).
 xm29  ln   rn1  jn   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm30  jn   fp1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm31  lp   rp1  jp   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

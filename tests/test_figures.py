@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "design")
 import figures  # noqa: E402
 
 
-def write_log(folder, bench, corner, text):
-    path = folder / "spec" / bench / corner / "run.log"
+def write_log(folder, bench, corner, text, name="run.log"):
+    path = folder / "spec" / bench / corner / name
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
@@ -63,6 +63,21 @@ def test_folders_of_a_glob_are_joined(tmp_path):
     run = figures.Run(str(tmp_path / "*_hot"))
     assert run.value("decision.decision_time_ns") == 0.82757
     assert run.value("kickback.kickback_mv") == 61.2
+
+
+def test_post_script_log(tmp_path):
+    write_log(tmp_path / "run", "kick_sweep", "tt", "Doing analysis at TEMP = 27\n")
+    write_log(tmp_path / "run", "kick_sweep", "tt", "kickback_mv = 9.6378\nkick_sweep_055_mv = 9.6378\n",
+              name="post.log")
+    run = figures.Run(str(tmp_path / "run"))
+    assert run.value("kick_sweep.kickback_mv") == 9.6378
+
+
+def test_post_script_error(tmp_path):
+    write_log(tmp_path / "run", "kickback", "tt", "")
+    write_log(tmp_path / "run", "kickback", "tt", "error: kick_055.txt: no such file\n", name="post.log")
+    run = figures.Run(str(tmp_path / "run"))
+    assert run.value("kickback.kickback_mv") == "error"
 
 
 def test_why_a_figure_is_missing(tmp_path):

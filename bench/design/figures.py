@@ -42,14 +42,20 @@ class Run:
                 bench = log.parent.parent.name
                 if bench in self.errors:
                     raise LogError(f"{pattern}: bench {bench} was run more than once")
+                self.errors[bench] = None
                 self.read(bench, log)
+
+                # a post script prints its figures into a log of its own
+                post = log.with_name("post.log")
+                if post.exists():
+                    self.read(bench, post)
 
     def read(self, bench, path):
         try:
             text = Path(path).read_text()
         except UnicodeDecodeError:
             raise LogError(f"{path}: not a text file") from None
-        self.errors[bench] = None
+        self.errors.setdefault(bench, None)
 
         for number, line in enumerate(text.splitlines(), 1):
             figure = FIGURE.match(line)

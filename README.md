@@ -61,7 +61,7 @@ make test
 
 The project needs `signoff`, the project's sign-off tool, installed on PATH, with ngspice, Yosys (with read_slang) and OpenSTA, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Python packages (numpy, pytest) and any missing Debian tools, then calls `make test`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stand in signoff/pending, the run ends SIGNOFF OPEN.
 
-Other targets are `make sta` (OpenSTA on the synthesised encoder at ss_n40C_1v60) and `make kick-sweep` (one slice against VIN, `CORNER=tt` by default).
+Other targets are `make sta` (OpenSTA on the synthesised encoder at ss_n40C_1v60) and `make kick-sweep` (one slice against VIN, `CORNER=tt` by default). `make crossings` runs the decision, one-slice kick and kickback benches once at each corner crossing, and `make crossings-ramp` adds the ramp. `make injection-compare` and `make injection-sweep` run the decision bench without the injection paths and with other path widths, on scratch copies under build/injection. None of these runs in CI, and their results are recorded in the sections Corner crossings and Injection paths of the documents in doc/.
 
 ## 5. Kickback of one slice against VIN
 
