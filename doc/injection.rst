@@ -26,7 +26,8 @@ the comparator netlist. The copies are not kept in the project.
 --------------------------------------------
 
 Table 1.1 compares the comparator with its 0.5 um paths against a copy with the
-four path devices removed. It was made by ``make injection-compare``, which runs
+four path devices removed. It was made by
+``python3 bench/design/injection.py compare`` (``make injection-compare``), which runs
 ``signoff sim signoff/habix.toml decision --corner tt`` and ``--corner ss_cold``
 in the project and in the copy.
 
@@ -64,8 +65,8 @@ waveforms were not examined, so this cause is not shown by a run.
 
 Table 1.2 gives the decision time at ss_cold, the worse of the two
 polarities at each tap, for seven path widths. It was made by
-``python3 bench/design/injection.py sweep --widths 0.42 0.5 0.7 1 1.5 2 3``,
-which runs ``signoff sim signoff/habix.toml decision --corner ss_cold`` in one
+``python3 bench/design/injection.py sweep --widths 0.42 0.5 0.7 1 1.5 2 3``
+(``make injection-sweep``), which runs ``signoff sim signoff/habix.toml decision --corner ss_cold`` in one
 scratch copy for each width. The 0.5 um copy gives the project's figures of
 Table 1.1 exactly.
 

@@ -191,7 +191,7 @@ def main(argv=None):
 
     parser_sweep = commands.add_parser("sweep")
     parser_sweep.add_argument("--widths", nargs="+", type=positive,
-                              default=[0.42, 0.5, 0.7, 1.0, 1.5, 2.0])
+                              default=[0.42, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0])
     parser_sweep.add_argument("--corner", default="ss_cold")
     parser_sweep.add_argument("--others", nargs="+", default=["tt", "ff_hot"])
     parser_sweep.set_defaults(run=sweep)
