@@ -25,8 +25,8 @@ configurations and options:
 
 The crossing configuration holds the two passive crossings as corners of its
 own and no rows, and it is kept out of signoff/ so that CI never runs it. The
-sign-off corners are given beside the crossings for comparison, from
-``signoff sim signoff/habix.toml BENCH --corner ss_cold`` and ``--corner ff_hot``.
+three sign-off corners are given beside the crossings for comparison, from
+``signoff sim signoff/habix.toml BENCH --corner CORNER`` on the same netlist.
 
 Table 1.1. Figures at the corner crossings, schematic
 
@@ -44,6 +44,8 @@ ss_cold_rc_low  ss, 1.62 V,      1.668     8.92      54.5      0.5625      0
                 -40 C, low
 ff_hot_rc_high  ff, 1.98 V,      0.572     17.61     102.0     1.0625      2
                 85 C, high
+tt              tt, 1.8 V,       0.828     10.78     63.5      0.6250      0
+                27 C, typical
 ss_cold         ss, 1.62 V,      1.663     8.92      54.5      0.5625      0
                 -40 C, high
 ff_hot          ff, 1.98 V,      0.573     17.61     102.0     1.0625      2
@@ -66,7 +68,7 @@ fast corner to 1.62 V halves it (56.7 mV at 0.55 V), and heating the slow
 corner moves its worst from 54.5 mV to 48.4 mV, both at 1.05 V.
 
 The ramp misses the specification's 0.3 LSB transition error at every crossing
-and at both sign-off corners. The worst transition lies at the end of the range
+and at every sign-off corner. The worst transition lies at the end of the range
 where the kick of the whole circuit is largest. At ff_1v62_hot it is transition
 1, at 0.581 V against 0.6125 V, and at ss_1v62_hot and ss_cold_rc_low it is
 transition 7, at 1.015 V and 1.023 V against 0.9875 V.

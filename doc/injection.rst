@@ -50,15 +50,19 @@ trip 7, rising    -0.60       -0.60       1.01        1.01
 trip 7, falling   -0.60       -0.60       1.03        1.03
 ================  ==========  ==========  ==========  ==========
 
-The paths slow every decision at 1 mV. At tap 1 they add about 55 ps at tt
-and 155 ps at ss_cold, and at taps 4 and 7 they add 5 ps to 19 ps. They also
-move the trip point at tap 1 by 0.45 mV at tt and by up to 0.2 mV at ss_cold.
+The paths slow every decision at 1 mV. At tap 1 they add about 55 ps at tt and
+155 ps at ss_cold, and at taps 4 and 7 they add 5 ps to 19 ps. They also move
+the trip point at tap 1 by 0.45 mV at tt and by up to 0.2 mV at ss_cold.
 Finding 4 of the design review (Habix design review results) led to the gating
-across the sides, but at 1 mV the
-sides part only late in the decision, so both paths are open for nearly the
-same window and pull LP and LN down together. The figures are consistent with
-that common-mode pull costing more than the differential pull gives. The node
-waveforms were not examined, so this cause is not shown by a run.
+across the sides, but at 1 mV the sides part only late in the decision, so both
+paths are open for nearly the same window and pull LP and LN down together. A
+scratch run on two copies, with a probe deck that is not kept in the project,
+held slice 1 at ss_cold 1 mV past its rising trip point and read the latch
+nodes. With the paths, LP and LN had parted by 100 mV 1.185 ns after CK, at a
+common level of 1.37 V. Without them they parted by 100 mV 1.040 ns after CK,
+at 1.46 V. The paths pull both latch nodes about 90 mV further down and delay
+their parting by 145 ps, so their common-mode pull costs more than their
+differential pull gives.
 
 1.2 Path width at ss_cold
 -------------------------
@@ -92,8 +96,8 @@ trip points at tap 1 part by 0.51 mV and 1.15 mV, which is memory of the
 previous decision carried through the wider paths, and the 2 um paths come
 within 31 ps of the 2.0 ns limit.
 
-1.3 The chosen width at every corner
-------------------------------------
+1.3 The narrowest paths at the sign-off corners
+-----------------------------------------------
 
 Table 1.3 gives the 0.42 um paths beside the 0.5 um paths at tt and ff_hot,
 from the same sweep command, which runs
