@@ -21,9 +21,10 @@ No.    Severity  Failing case                                 Fix               
 3      serious   Offset at the low taps follows the pMOS      Offset budgeted by path and tap.             offset_tap1, offset_tap4, offset_tap7. Tap 1
                  pair, about 12 mV of sigma for a pair                                                     is 12 mV at tt in the first cut, as found.
                  sized for charge.
-4      serious   Injection paths gated by RP1 and FP1 of one  Each path gated across the sides (RP1 with   decision bench; not yet run with and without
-                 side open alike on both sides and draw no    FN1, RN1 with FP1).                          the paths.
-                 differential charge.
+4      serious   Injection paths gated by RP1 and FP1 of one  Each path gated across the sides (RP1 with   decision bench with and without the paths and
+                 side open alike on both sides and draw no    FN1, RN1 with FP1).                          at seven widths (make injection-compare,
+                 differential charge.                                                                      make injection-sweep; Habix injection paths,
+                                                                                                           Section 1). The paths slow tap 1 at 1 mV.
 5      serious   A single trip point with 2 mV of memory      Trip found for each polarity under the same  decision bench, which fails when a decision
                  leaves -1 mV of overdrive at trip + 1 mV.    history; memory kept under 0.3 mV.           does not flip after its history. It caught
                                                                                                            1.1 mV of hysteresis (doc/failures.rst 2.1).
