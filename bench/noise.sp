@@ -1,308 +1,304 @@
 * ==============================================================================
-* noise.sp : slice input-referred noise, an estimate from .noise
+* noise.sp : comparator input-referred noise, an estimate from .noise
 * ==============================================================================
+
+* The row is a schematic estimate, so the paths are measured on the comparator's
+* own schematic with the loads that a slice gives it. The one habix_slice is a
+* clock load only, because its inner nets change once the slice is drawn.
+* ngspice keeps the first definition of a subcircuit, which is the slice's own
+* copy while the slice is a schematic.
+.include ../spice/habix_comparator.spice
+.include ../spice/habix_srlatch.spice
 
 .param vdd=1.8
 
 * ------------------------------------------------------------------------------
-* Supply and clock driver for the timing slices
+* Supply, clock driver and temperature probe
 * ------------------------------------------------------------------------------
 vvdd   vdd    0      {vdd}
 vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
 rclk   clk_s  clk    50
 xclk   vdd 0 clk ck ckb habix_clkgen
-cck    ck     0      60f
-cckb   ckb    0      60f
+
+* one slice as a clock load, and the three that this testbench leaves out
+vld    ld     0      dc 0.81
+vldr   ldr    0      dc 0.80
+xld    vdd 0 ld ldr ck ckb ldo habix_slice
+cldo   ldo    0      16f
+cck    ck     0      52.5f
+cckb   ckb    0      52.5f
+
+btemp  temp_c 0      v=temper
 
 * ------------------------------------------------------------------------------
-* Tap 1
+* Timing comparators, clocked, for the integration times
 * ------------------------------------------------------------------------------
-* timing slice, clocked, for the integration times
+* Each one carries its slice's SR latch, output inverter and THERM load.
 vti1   tis1   0      dc 0.6130
 rti1   tis1   ti1    250
 cti1   ti1    0      1p
 vtr1   trs1   0      dc 0.6125
 rtr1   trs1   tr1    500
 ctr1   tr1    0      2.4p
-xt1    vdd 0 ti1 tr1 ck ckb to1 habix_slice
+xt1    vdd 0 ti1 tr1 ck ckb top1 ton1 habix_comparator
+xtl1   vdd 0 top1 ton1 tq1 habix_srlatch
+xtn1   to1 tq1 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xtp1   to1 tq1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 cto1   to1    0      16f
 
-* noise slice, clocks held at DC so both preamplifiers sit at mid-integration
-vsig1  sig1   0      dc 0.6125 ac 1
-rsig1  sig1   in1    250
-vref1  ref1   0      dc 0.6125
-rref1  ref1   inr1   500
-vck1   ck1    0      dc 1
-vckb1  ckb1   0      dc 0.8
-xn1    vdd 0 in1 inr1 ck1 ckb1 no1 habix_slice
-cno1   no1    0      16f
-
-* ------------------------------------------------------------------------------
-* Tap 4
-* ------------------------------------------------------------------------------
-* timing slice, clocked, for the integration times
 vti4   tis4   0      dc 0.8005
 rti4   tis4   ti4    250
 cti4   ti4    0      1p
 vtr4   trs4   0      dc 0.8000
 rtr4   trs4   tr4    500
 ctr4   tr4    0      2.4p
-xt4    vdd 0 ti4 tr4 ck ckb to4 habix_slice
+xt4    vdd 0 ti4 tr4 ck ckb top4 ton4 habix_comparator
+xtl4   vdd 0 top4 ton4 tq4 habix_srlatch
+xtn4   to4 tq4 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xtp4   to4 tq4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 cto4   to4    0      16f
 
-* noise slice, clocks held at DC so both preamplifiers sit at mid-integration
-vsig4  sig4   0      dc 0.8000 ac 1
-rsig4  sig4   in4    250
-vref4  ref4   0      dc 0.8000
-rref4  ref4   inr4   500
-vck4   ck4    0      dc 1
-vckb4  ckb4   0      dc 0.8
-xn4    vdd 0 in4 inr4 ck4 ckb4 no4 habix_slice
-cno4   no4    0      16f
-
-* ------------------------------------------------------------------------------
-* Tap 7
-* ------------------------------------------------------------------------------
-* timing slice, clocked, for the integration times
 vti7   tis7   0      dc 0.9880
 rti7   tis7   ti7    250
 cti7   ti7    0      1p
 vtr7   trs7   0      dc 0.9875
 rtr7   trs7   tr7    500
 ctr7   tr7    0      2.4p
-xt7    vdd 0 ti7 tr7 ck ckb to7 habix_slice
+xt7    vdd 0 ti7 tr7 ck ckb top7 ton7 habix_comparator
+xtl7   vdd 0 top7 ton7 tq7 habix_srlatch
+xtn7   to7 tq7 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xtp7   to7 tq7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 cto7   to7    0      16f
 
-* noise slice, clocks held at DC so both preamplifiers sit at mid-integration
-vsig7  sig7   0      dc 0.9875 ac 1
-rsig7  sig7   in7    250
-vref7  ref7   0      dc 0.9875
-rref7  ref7   inr7   500
-vck7   ck7    0      dc 1
-vckb7  ckb7   0      dc 0.8
-xn7    vdd 0 in7 inr7 ck7 ckb7 no7 habix_slice
-cno7   no7    0      16f
+* ------------------------------------------------------------------------------
+* Noise comparators, held at the integration operating point
+* ------------------------------------------------------------------------------
+* CK high and CKB low, so both tails are fully on and every precharge and reset
+* device is off. FP, FN, RP1 and RN1 are held at mid-swing, and the stage 2
+* outputs at their reset levels, each by a DC source through an inductor.
+* The inductors are 1 nH in the transient, where 1 kH stops the first time
+* step, and are raised to 1 kH for .noise, open from 1 MHz up. The inputs are
+* driven directly, so the source resistance adds no noise.
+vsig1  in1    0      dc 0.6125 ac 1
+vref1  inr1   0      dc 0.6125
+vck1   ck1    0      dc {vdd}
+vckb1  ckb1   0      dc 0
+xn1    vdd 0 in1 inr1 ck1 ckb1 nop1 non1 habix_comparator
+xnl1   vdd 0 nop1 non1 nq1 habix_srlatch
+vhn1   hn1    0      dc 1.4
+vhp1   hp1    0      dc 0.4
+lfp1   xn1.fp   hn1  1n
+lfn1   xn1.fn   hn1  1n
+lrp11  xn1.rp1  hp1  1n
+lrn11  xn1.rn1  hp1  1n
+lrp1   xn1.rp   0  1n
+lrn1   xn1.rn   0  1n
+lfp11  xn1.fp1  vdd  1n
+lfn11  xn1.fn1  vdd  1n
+
+vsig4  in4    0      dc 0.8000 ac 1
+vref4  inr4   0      dc 0.8000
+vck4   ck4    0      dc {vdd}
+vckb4  ckb4   0      dc 0
+xn4    vdd 0 in4 inr4 ck4 ckb4 nop4 non4 habix_comparator
+xnl4   vdd 0 nop4 non4 nq4 habix_srlatch
+vhn4   hn4    0      dc 1.4
+vhp4   hp4    0      dc 0.4
+lfp4   xn4.fp   hn4  1n
+lfn4   xn4.fn   hn4  1n
+lrp14  xn4.rp1  hp4  1n
+lrn14  xn4.rn1  hp4  1n
+lrp4   xn4.rp   0  1n
+lrn4   xn4.rn   0  1n
+lfp14  xn4.fp1  vdd  1n
+lfn14  xn4.fn1  vdd  1n
+
+vsig7  in7    0      dc 0.9875 ac 1
+vref7  inr7   0      dc 0.9875
+vck7   ck7    0      dc {vdd}
+vckb7  ckb7   0      dc 0
+xn7    vdd 0 in7 inr7 ck7 ckb7 nop7 non7 habix_comparator
+xnl7   vdd 0 nop7 non7 nq7 habix_srlatch
+vhn7   hn7    0      dc 1.4
+vhp7   hp7    0      dc 0.4
+lfp7   xn7.fp   hn7  1n
+lfn7   xn7.fn   hn7  1n
+lrp17  xn7.rp1  hp7  1n
+lrn17  xn7.rn1  hp7  1n
+lrp7   xn7.rp   0  1n
+lrn7   xn7.rn   0  1n
+lfp17  xn7.fp1  vdd  1n
+lfn17  xn7.fn1  vdd  1n
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* Each preamplifier is an integrator over its integration time Tint, so its
-* input-referred density is integrated from 1 MHz to 1/(2 Tint). Below 1 MHz the
-* noise moves slower than a conversion and is taken as offset. The figure at a
-* tap is the noise of the path that reaches stage 2 first, because that path
-* sets the decision. The held clocks bias the precharge devices as loads, whose
-* noise is counted too, so the estimate is high. A path that does not reach
-* stage 2 within the half cycle does not decide, and its noise is not run.
+* ngspice devices are silent in a transient, so the noise is estimated from
+* .noise. Each preamplifier integrates onto its drain nodes for its
+* integration time Tint, the time from CK to the moment its stage 2 output has
+* moved a tenth of VDD from its reset level. The input-referred density is
+* integrated from 1 MHz to 1/(2 Tint). Below 1 MHz the noise moves slower than
+* a conversion and counts as offset. The path with the shorter Tint decides
+* at a tap, and input_noise_mv is the worst of those. A path that does not
+* trip within the half cycle has no figure.
+*
+* Beside each figure the bench prints the formula estimate
+* 4kT gamma / ((gm/I) x I x Tint), with gamma of 2/3, gm/I of one input
+* device at the held point, and I x Tint the charge that one device delivers
+* in the transient. The device currents are read by instance name (xm1, xm2,
+* xm11, xm12), so the model names below must follow the input pairs' types.
 .control
 set num_threads=1
 let worst = 0
+let decided = 0
 
-* integration times: FP falling and RP1 rising 0.75 V after CK
-save v(ck) v(vdd) v(xt1.xcomp.fp) v(xt1.xcomp.rp1) v(xn1.xcomp.fp) v(xn1.xcomp.rp1) v(xt4.xcomp.fp) v(xt4.xcomp.rp1) v(xn4.xcomp.fp) v(xn4.xcomp.rp1) v(xt7.xcomp.fp) v(xt7.xcomp.rp1) v(xn7.xcomp.fp) v(xn7.xcomp.rp1)
-let trp1 = 1
-let trp4 = 1
-let trp7 = 1
-tran 5p 8n
-let half = v(vdd)[0] / 2
-let swing = v(vdd)[0] - 0.75
+save v(vdd) v(ck) v(xt1.fp) v(xt1.rp) v(xt1.rp1) v(xt1.fp1) v(xt4.fp) v(xt4.rp) v(xt4.rp1) v(xt4.fp1) v(xt7.fp) v(xt7.rp) v(xt7.rp1) v(xt7.fp1)
++ @m.xt1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt1.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt1.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xt1.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xt4.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt4.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt4.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xt4.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xt7.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt7.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt7.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xt7.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 5p 9n
+set timing = $curplot
+
+* clock edge of the second cycle
+let supply = v(vdd)[0]
+let half = supply / 2
+let lowtrip = supply / 10
+let hightrip = supply - lowtrip
 meas tran tck when v(ck)=$&half rise=2
-meas tran tfp1 when v(xt1.xcomp.fp)=$&swing fall=2
-meas tran trp1 when v(xt1.xcomp.rp1)=0.75 rise=2
-let tint = tfp1 - tck
-set tintn1 = "$&tint"
-let tint = trp1 - tck
-set tintp1 = "$&tint"
-meas tran tfp4 when v(xt4.xcomp.fp)=$&swing fall=2
-meas tran trp4 when v(xt4.xcomp.rp1)=0.75 rise=2
-let tint = tfp4 - tck
-set tintn4 = "$&tint"
-let tint = trp4 - tck
-set tintp4 = "$&tint"
-meas tran tfp7 when v(xt7.xcomp.fp)=$&swing fall=2
-meas tran trp7 when v(xt7.xcomp.rp1)=0.75 rise=2
-let tint = tfp7 - tck
-set tintn7 = "$&tint"
-let tint = trp7 - tck
-set tintp7 = "$&tint"
-let vddnow = v(vdd)[0]
-set vddtext = "$&vddnow"
-setplot const
-destroy all
-let vddv = $vddtext
-let fpmid = vddv - 0.375
+let tend = tck + 2.5e-9
 
-* tap 1: clock levels that hold FP and RP1 at mid-swing
-delete all
-save v(xn1.xcomp.fp)
-dc vck1 0.6 1.8 0.005
-meas dc ckn when v(xn1.xcomp.fp)=$&fpmid
-set ckn = "$&ckn"
-setplot const
-destroy all
-alter vck1 dc = $ckn
-let tintn = $tintn1
-let tintp = $tintp1
-let fn = 1 / (2 * tintn)
-delete all
-noise v(xn1.xcomp.fp, xn1.xcomp.fn) vsig1 dec 20 1e6 $&fn
-set nn = "$&inoise_total"
-setplot const
-destroy all
-let noisen = $nn * 1000
-let noisep = 0
+foreach tap 1 4 7
+  setplot $timing
 
-* the pMOS path only where it reaches stage 2 within the half cycle
-if tintp < 2.5e-9
-  delete all
-  save v(xn1.xcomp.rp1)
-  dc vckb1 1.2 0 -0.005
-  meas dc ckp when v(xn1.xcomp.rp1)=0.375
-  set ckp = "$&ckp"
+  * nMOS path: FP falls until RP has risen a tenth of VDD
+  let tripn = -1
+  meas tran tripn when v(xt{$tap}.rp)=$&lowtrip rise=1 td=$&tck
+  let okn = tripn gt tck and tripn lt tend
+  let swingn = 0
+  let tintn = 1
+  let imeann = 0
+  if okn
+    meas tran fpn find v(xt{$tap}.fp) at=$&tripn
+    let ipair = @m.xt{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xt{$tap}.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+    meas tran ipairn avg ipair from=$&tck to=$&tripn
+    let swingn = supply - fpn
+    let tintn = tripn - tck
+    let imeann = abs(ipairn)
+  end
+
+  * pMOS path: RP1 rises until FP1 has fallen a tenth of VDD
+  let tripp = -1
+  meas tran tripp when v(xt{$tap}.fp1)=$&hightrip fall=1 td=$&tck
+  let okp = tripp gt tck and tripp lt tend
+  let swingp = 0
+  let tintp = 1
+  let imeanp = 0
+  if okp
+    meas tran rpp find v(xt{$tap}.rp1) at=$&tripp
+    let ipair = @m.xt{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xt{$tap}.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
+    meas tran ipairp avg ipair from=$&tck to=$&tripp
+    let swingp = rpp
+    let tintp = tripp - tck
+    let imeanp = abs(ipairp)
+  end
+  set path = "$&supply $&okn $&swingn $&tintn $&imeann $&okp $&swingp $&tintp $&imeanp"
+
+  * held operating point, nodes at mid-swing
   setplot const
-  destroy all
-  alter vckb1 dc = $ckp
-  let fp = 1 / (2 * tintp)
+  let path = vector(9)
+  compose path values $path
+  let supply = path[0]
+  let okn = path[1]
+  let swingn = path[2]
+  let tintn = path[3]
+  let imeann = path[4]
+  let okp = path[5]
+  let swingp = path[6]
+  let tintp = path[7]
+  let imeanp = path[8]
+  let level = supply - swingn / 2
+  alter vhn{$tap} dc = $&level
+  let level = swingp / 2
+  alter vhp{$tap} dc = $&level
+  foreach node fp{$tap} fn{$tap} rp1{$tap} rn1{$tap} rp{$tap} rn{$tap} fp1{$tap} fn1{$tap}
+    alter l$node = 1e3
+  end
   delete all
-  noise v(xn1.xcomp.rn1, xn1.xcomp.rp1) vsig1 dec 20 1e6 $&fp
-  set np = "$&inoise_total"
+  save v(temp_c) lfp{$tap}#branch lfn{$tap}#branch lrp1{$tap}#branch lrn1{$tap}#branch
+  + @m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+  + @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[id]
+  op
+  let iheldn = abs(lfp{$tap}#branch) + abs(lfn{$tap}#branch)
+  let iheldp = abs(lrp1{$tap}#branch) + abs(lrn1{$tap}#branch)
+  let gmidn = abs(@m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] / @m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+  let gmidp = abs(@m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[id])
+  let kt = 1.380649e-23 * (v(temp_c) + 273.15)
+  set held = "$&iheldn $&iheldp $&gmidn $&gmidp $&kt"
   setplot const
-  destroy all
-  let noisep = $np * 1000
-  echo "noise_tap1_pmos_mv = $&noisep"
-end
-let tintn = $tintn1
-let tintp = $tintp1
-echo "noise_tap1_nmos_mv = $&noisen"
-let tintn_ns = tintn * 1e9
-let tintp_ns = tintp * 1e9
-echo "tint_tap1_nmos_ns = $&tintn_ns"
-echo "tint_tap1_pmos_ns = $&tintp_ns"
-if tintn < tintp
-  let chosen = noisen
-else
-  let chosen = noisep
-end
-if chosen > worst
-  let worst = chosen
-end
-alter vck1 dc = 0
-alter vckb1 dc = $vddtext
+  let held = vector(5)
+  compose held values $held
+  let kt = held[4]
+  let noisen = 0
+  let noisep = 0
 
-* tap 4: clock levels that hold FP and RP1 at mid-swing
-delete all
-save v(xn4.xcomp.fp)
-dc vck4 0.6 1.8 0.005
-meas dc ckn when v(xn4.xcomp.fp)=$&fpmid
-set ckn = "$&ckn"
-setplot const
-destroy all
-alter vck4 dc = $ckn
-let tintn = $tintn4
-let tintp = $tintp4
-let fn = 1 / (2 * tintn)
-delete all
-noise v(xn4.xcomp.fp, xn4.xcomp.fn) vsig4 dec 20 1e6 $&fn
-set nn = "$&inoise_total"
-setplot const
-destroy all
-let noisen = $nn * 1000
-let noisep = 0
+  * nMOS path
+  if okn
+    let fmax = 1 / (2 * tintn)
+    delete all
+    noise v(xn{$tap}.fp, xn{$tap}.fn) vsig{$tap} dec 20 1e6 $&fmax
+    set total = "$&inoise_total"
+    setplot const
+    let noisen = $total * 1000
+    let formula = 1000 * sqrt(4 * kt * (2 / 3) / (held[2] * imeann / 2 * tintn))
+    let value = tintn * 1e9
+    echo "tint_tap{$tap}_nmos_ns = $&value"
+    echo "swing_tap{$tap}_nmos_v = $&swingn"
+    let value = held[0] * 1e6
+    echo "ihold_tap{$tap}_nmos_ua = $&value"
+    let value = imeann * 1e6
+    echo "imean_tap{$tap}_nmos_ua = $&value"
+    echo "noise_tap{$tap}_nmos_mv = $&noisen"
+    echo "formula_tap{$tap}_nmos_mv = $&formula"
+  end
 
-* the pMOS path only where it reaches stage 2 within the half cycle
-if tintp < 2.5e-9
-  delete all
-  save v(xn4.xcomp.rp1)
-  dc vckb4 1.2 0 -0.005
-  meas dc ckp when v(xn4.xcomp.rp1)=0.375
-  set ckp = "$&ckp"
-  setplot const
-  destroy all
-  alter vckb4 dc = $ckp
-  let fp = 1 / (2 * tintp)
-  delete all
-  noise v(xn4.xcomp.rn1, xn4.xcomp.rp1) vsig4 dec 20 1e6 $&fp
-  set np = "$&inoise_total"
-  setplot const
-  destroy all
-  let noisep = $np * 1000
-  echo "noise_tap4_pmos_mv = $&noisep"
-end
-let tintn = $tintn4
-let tintp = $tintp4
-echo "noise_tap4_nmos_mv = $&noisen"
-let tintn_ns = tintn * 1e9
-let tintp_ns = tintp * 1e9
-echo "tint_tap4_nmos_ns = $&tintn_ns"
-echo "tint_tap4_pmos_ns = $&tintp_ns"
-if tintn < tintp
-  let chosen = noisen
-else
-  let chosen = noisep
-end
-if chosen > worst
-  let worst = chosen
-end
-alter vck4 dc = 0
-alter vckb4 dc = $vddtext
+  * pMOS path
+  if okp
+    let fmax = 1 / (2 * tintp)
+    delete all
+    noise v(xn{$tap}.rn1, xn{$tap}.rp1) vsig{$tap} dec 20 1e6 $&fmax
+    set total = "$&inoise_total"
+    setplot const
+    let noisep = $total * 1000
+    let formula = 1000 * sqrt(4 * kt * (2 / 3) / (held[3] * imeanp / 2 * tintp))
+    let value = tintp * 1e9
+    echo "tint_tap{$tap}_pmos_ns = $&value"
+    echo "swing_tap{$tap}_pmos_v = $&swingp"
+    let value = held[1] * 1e6
+    echo "ihold_tap{$tap}_pmos_ua = $&value"
+    let value = imeanp * 1e6
+    echo "imean_tap{$tap}_pmos_ua = $&value"
+    echo "noise_tap{$tap}_pmos_mv = $&noisep"
+    echo "formula_tap{$tap}_pmos_mv = $&formula"
+  end
 
-* tap 7: clock levels that hold FP and RP1 at mid-swing
-delete all
-save v(xn7.xcomp.fp)
-dc vck7 0.6 1.8 0.005
-meas dc ckn when v(xn7.xcomp.fp)=$&fpmid
-set ckn = "$&ckn"
-setplot const
-destroy all
-alter vck7 dc = $ckn
-let tintn = $tintn7
-let tintp = $tintp7
-let fn = 1 / (2 * tintn)
-delete all
-noise v(xn7.xcomp.fp, xn7.xcomp.fn) vsig7 dec 20 1e6 $&fn
-set nn = "$&inoise_total"
-setplot const
-destroy all
-let noisen = $nn * 1000
-let noisep = 0
+  * the faster path decides
+  if okn or okp
+    let decided = decided + 1
+    if okn and tintn le tintp
+      let chosen = noisen
+    else
+      let chosen = noisep
+    end
+    if chosen gt worst
+      let worst = chosen
+    end
+  end
+end
 
-* the pMOS path only where it reaches stage 2 within the half cycle
-if tintp < 2.5e-9
-  delete all
-  save v(xn7.xcomp.rp1)
-  dc vckb7 1.2 0 -0.005
-  meas dc ckp when v(xn7.xcomp.rp1)=0.375
-  set ckp = "$&ckp"
-  setplot const
-  destroy all
-  alter vckb7 dc = $ckp
-  let fp = 1 / (2 * tintp)
-  delete all
-  noise v(xn7.xcomp.rn1, xn7.xcomp.rp1) vsig7 dec 20 1e6 $&fp
-  set np = "$&inoise_total"
-  setplot const
-  destroy all
-  let noisep = $np * 1000
-  echo "noise_tap7_pmos_mv = $&noisep"
+* no figure unless every tap had a deciding path
+if decided eq 3
+  echo "input_noise_mv = $&worst"
 end
-let tintn = $tintn7
-let tintp = $tintp7
-echo "noise_tap7_nmos_mv = $&noisen"
-let tintn_ns = tintn * 1e9
-let tintp_ns = tintp * 1e9
-echo "tint_tap7_nmos_ns = $&tintn_ns"
-echo "tint_tap7_pmos_ns = $&tintp_ns"
-if tintn < tintp
-  let chosen = noisen
-else
-  let chosen = noisep
-end
-if chosen > worst
-  let worst = chosen
-end
-alter vck7 dc = 0
-alter vckb7 dc = $vddtext
-
-echo "input_noise_mv = $&worst"
 .endc
 
 .end

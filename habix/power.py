@@ -21,6 +21,9 @@ def parser():
     options.add_argument("--to", dest="stop", type=waves.number, required=True,
                          help="window end (s)")
     options.add_argument("--vdd", type=waves.number, required=True, help="supply (V)")
+    options.add_argument("--supply", action="append", metavar="NAME",
+                         help="source vNAME on node NAME, in place of vdd, refp and refn; "
+                              "each one's power is printed too")
     return options
 
 
@@ -40,7 +43,12 @@ def measure(args):
     if args.stop <= args.start:
         raise waves.WaveError("--to must be later than --from")
 
-    names = ["time"] + [name for pair in SUPPLIES for name in pair] + [f"v({bit})" for bit in BITS]
+    supplies = SUPPLIES
+    if args.supply:
+        if len(set(args.supply)) != len(args.supply):
+            raise waves.WaveError("a --supply is named twice")
+        supplies = [(f"v({name})", f"i(v{name})") for name in args.supply]
+    names = ["time"] + [name for pair in supplies for name in pair] + [f"v({bit})" for bit in BITS]
     table = waves.read(args.file, names)
     time = table["time"]
     waves.check_span(time, args.start, args.stop, f"{args.file}: window")
@@ -56,9 +64,14 @@ def measure(args):
     # Delivered power
     # Each source current is positive into its plus terminal, so a source that
     # feeds the macro reads negative and the sum is negated.
-    delivered = -sum(table[voltage] * table[current] for voltage, current in SUPPLIES)
-    power = waves.average(time, delivered, args.start, args.stop)
-    return {"power_mw": 1e3 * float(power)}
+    delivered = {voltage: -table[voltage] * table[current] for voltage, current in supplies}
+    power = waves.average(time, sum(delivered.values()), args.start, args.stop)
+    figures = {"power_mw": 1e3 * float(power)}
+    if args.supply:
+        for name, (voltage, _) in zip(args.supply, supplies):
+            share = waves.average(time, delivered[voltage], args.start, args.stop)
+            figures[f"power_{name}_uw"] = 1e6 * float(share)
+    return figures
 
 
 def main(argv=None):

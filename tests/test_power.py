@@ -127,3 +127,24 @@ def test_absent_column(tmp_path, capsys):
 def test_empty_window(tmp_path, capsys):
     path = write_bench(tmp_path / "power.txt")
     assert_failed(run(capsys, path, "--from", "80e-9"), "--to must be later")
+
+
+# ------------------------------------------------------------------------------
+# Split by source
+# ------------------------------------------------------------------------------
+
+def test_split_by_source(tmp_path, capsys):
+    status, lines = run(capsys, write_bench(tmp_path / "power.txt"),
+                        "--supply", "vdd", "--supply", "refp", "--supply", "refn")
+    assert status == 0
+    figures = dict(line.split(" = ") for line in lines)
+    assert float(figures["power_mw"]) == pytest.approx(1.055, rel=1e-9)
+    assert float(figures["power_vdd_uw"]) == pytest.approx(900, rel=1e-9)
+    assert float(figures["power_refp_uw"]) == pytest.approx(210, rel=1e-9)
+    assert float(figures["power_refn_uw"]) == pytest.approx(-55, rel=1e-9)
+
+
+def test_split_needs_every_named_source(tmp_path, capsys):
+    path = write_bench(tmp_path / "power.txt")
+    assert_failed(run(capsys, path, "--supply", "vdd", "--supply", "vdd_clk"), "no column v(vdd_clk)")
+    assert_failed(run(capsys, path, "--supply", "vdd", "--supply", "vdd"), "named twice")
