@@ -60,17 +60,19 @@ sta: build/syn/habix_encoder.v
 kick-sweep: all
 	$(SIGNOFF) sim $(CONFIG) kick_sweep --corner $(or $(CORNER),tt)
 
-# one trip search a comparator device, then the 30 samples at 27 C beside them
+# One trip search a comparator device, then the 30 samples at 27 C beside them.
+# A missed offset row stops no report, which fails by itself without the samples.
 offset-breakdown:
 	$(SIGNOFF) sim bench/design/breakdown.toml breakdown --corner tt --out build/breakdown
-	$(SIGNOFF) sim -j 2 $(CONFIG) offset --corner tt --samples 30 --at temp=27 --out build/offset_sampled
+	-$(SIGNOFF) sim -j 2 $(CONFIG) offset --corner tt --samples 30 --at temp=27 --out build/offset_sampled
 	$(PYTHON) -m habix.breakdown report build/breakdown/spec/breakdown/tt/trials.csv \
 	  --sampled build/offset_sampled/spec/values.csv
 
-# the power bench, then the same bench with one supply a block
+# The power bench, then the same bench with one supply a block. A missed power
+# row stops no split, whose check fails by itself without the bench's figure.
 power-split: all
 	$(PYTHON) bench/design/power_split.py deck build/decks/power_split.sp
-	$(SIGNOFF) sim $(CONFIG) power --corner tt --out build/power
+	-$(SIGNOFF) sim $(CONFIG) power --corner tt --out build/power
 	$(SIGNOFF) sim bench/design/power_split.toml power_split --corner tt --out build/power_split
 	$(PYTHON) bench/design/power_split.py check build/power_split/spec/power_split/tt/post.log \
 	  build/power/spec/power/tt/post.log

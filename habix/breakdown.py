@@ -245,9 +245,12 @@ def read_sampled(path):
     try:
         with open(path, newline="") as handle:
             for record in csv.DictReader(handle):
-                match = re.fullmatch(r"offset_tap(\d)", record.get("row", ""))
-                if match and "27" in record.get("where", ""):
-                    sampled[int(match.group(1))] = float(record["value"])
+                match = re.fullmatch(r"offset_tap(\d)", record.get("row") or "")
+                if match and re.search(r"\btemp=27(\.0*)?\b", record.get("where") or ""):
+                    try:
+                        sampled[int(match.group(1))] = float(record["value"])
+                    except (TypeError, ValueError):
+                        raise BreakdownError(f"{path}: {record['row']} is not a number") from None
     except FileNotFoundError:
         raise BreakdownError(f"{path}: no such file") from None
     return sampled

@@ -22,12 +22,15 @@ xm39  tn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * ------------------------------------------------------------------------------
 * Stage 2N: FP and FN turn RP and RN up
 * ------------------------------------------------------------------------------
-* lvt, so FP need only fall about 0.75 V at the slow cold corner
-xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
-* discharge in reset, minimum width to keep RP light
-xm8   rp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm9   rn   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Regular threshold, so FP falls further before RP moves, which raises the
+* preamplifier gain and its integrating charge. 1.5 um2 a pair with 6.8 mV
+* sigma a device, which holds this stage to about a third of the tap 7 offset.
+xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5  l=0.3  ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5  l=0.3  ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Discharge in reset. Long, so it cannot draw much current from xm6 while FP
+* is still rising, which cost about 4 uW a slice.
+xm8   rp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9   rn   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Stage 1P: pMOS preamplifier, RP1 and RN1 rise
@@ -39,21 +42,23 @@ xm11  rp1  inp  tp   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2    ad=0.696 as=
 xm12  rn1  inn  tp   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2    ad=0.696 as=0.696 pd=5.38 ps=5.38
 * tail well above the pair's current, as in stage 1N
 xm13  tp   ckb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-* discharge in reset, minimum width
-xm14  rp1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm15  rn1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Discharge in reset. Their release sets where RP1 and RN1 start, so they are
+* doubled in length to halve their share of the tap 1 offset.
+xm14  rp1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm15  rn1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tail held at VSS in reset, as in stage 1N
 xm48  tp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Stage 2P: RP1 and RN1 turn FP1 and FN1 down
 * ------------------------------------------------------------------------------
-* lvt, so RP1 need only rise about 0.55 V before FP1 starts to fall
-xm16  fp1  rp1  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xm17  fn1  rn1  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-* precharge, as in stage 1N
-xm18  fp1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm19  fn1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Regular threshold and longer, so RP1 rises further before FP1 falls. Their
+* share of the tap 1 offset drops from 3.6 to 1.6 mV.
+xm16  fp1  rp1  vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.2  ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm17  fn1  rn1  vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.2  ad=0.29  as=0.29  pd=2.58 ps=2.58
+* precharge, weak to limit the current through xm16 while RP1 resets
+xm18  fp1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm19  fn1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * falling nodes inverted for the latch tails, minimum nMOS and a 1 um pMOS for
 * a fast rising edge
@@ -65,25 +70,25 @@ xm23  fn1b fn1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
-* cross-coupled pair on the latch nodes LP and LN, sources released only by a
-* preamplifier path; near minimum size to keep the latch nodes light
-xm24  lp   ln   sp   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xm25  ln   lp   sn   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* Cross-coupled pair on the latch nodes LP and LN, sources released only by a
+* preamplifier path. 0.24 um2 a device, which keeps the nMOS half of the latch
+* under 1 mV of the tap 7 offset.
+xm24  lp   ln   sp   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm25  ln   lp   sn   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
 xm26  lp   ln   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm27  ln   lp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* nMOS path tails, as wide as the cross-coupled nMOS
-xm28  sn   rp   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xm33  sp   rn   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-* pMOS path tails, so regeneration can start where the nMOS pair is weak; sized
-* as the nMOS path tails so neither path dominates the offset
+* nMOS path tails, sized as the cross-coupled nMOS for the same reason
+xm28  sn   rp   vss  vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm33  sp   rn   vss  vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
+* pMOS path tails, so regeneration can start where the nMOS pair is weak. At
+* minimum length they add under 0.2 mV at tap 1.
 xm34  sn   fn1b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm35  sp   fp1b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* precharge high, so the SR latch holds through reset; as wide as the
-* cross-coupled pMOS
-xm36  lp   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm37  ln   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* precharge high, so the SR latch holds through reset; narrow to load CK lightly
+xm36  lp   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm37  ln   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Tail equaliser, minimum size. SP and SN float in reset and would otherwise
 * keep 0.6 mV of the last decision.

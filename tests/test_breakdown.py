@@ -141,3 +141,42 @@ def test_garbled_trials_fail(tmp_path):
 def test_report_command_fails_on_missing_file(tmp_path, capsys):
     assert breakdown.main(["report", str(tmp_path / "missing.csv")]) == 2
     assert capsys.readouterr().out.startswith("error:")
+
+
+def test_shares_sort_in_either_order(tmp_path):
+    rows = [
+        "none,,0,0,0,0.0,0.0,0.0",
+        "xm13,sky130_fd_pr__pfet_01v8,4,0.15,0.005,0.5,0.0,0.0",
+        "xm1,sky130_fd_pr__nfet_01v8_lvt,2.4,1,0.005,-4.0,0.0,0.0",
+    ]
+    for order in (rows, [rows[0], rows[2], rows[1]]):
+        table = breakdown.shares(breakdown.read_rows(write_trials(tmp_path / "trials.csv", order)))
+        assert [entry[0] for entry in table[1]] == ["xm1", "xm13"]
+
+
+# ------------------------------------------------------------------------------
+# Sampled figures
+# ------------------------------------------------------------------------------
+
+VALUES = """\
+row,where,value,unit,netlist
+offset_tap1,"tt temp=27.0, sigma of 30 samples",10.5,mV,schematic
+offset_tap4,"tt temp=-40.0, sigma of 30 samples",9.0,mV,schematic
+offset_tap4,"tt temp=27.0, sigma of 30 samples",6.5,mV,schematic
+power,tt,0.9,mW,schematic
+"""
+
+
+def test_read_sampled_takes_27_c(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    assert breakdown.read_sampled(path) == {1: 10.5, 4: 6.5}
+
+
+def test_read_sampled_rejects_missing_or_garbled(tmp_path):
+    with pytest.raises(BreakdownError, match="no such file"):
+        breakdown.read_sampled(tmp_path / "missing.csv")
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES.replace("10.5", "ten"))
+    with pytest.raises(BreakdownError, match="not a number"):
+        breakdown.read_sampled(path)
