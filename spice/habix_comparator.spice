@@ -23,8 +23,10 @@ xm39  tn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * Stage 2N: FP and FN turn RP and RN up
 * ------------------------------------------------------------------------------
 * Regular threshold, so FP falls further before RP moves, which raises the
-* preamplifier gain and its integrating charge. 1.5 um2 a pair with 6.8 mV
-* sigma a device, which holds this stage to about a third of the tap 7 offset.
+* preamplifier gain and its integrating charge. 0.75 um2 a device cuts this
+* stage's share of the tap 7 offset from 3.9 to 2.2 mV rss. A longer device
+* trips later still, and at tap 7 the pair then nears its linear region and the
+* share rises again.
 xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5  l=0.3  ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5  l=0.3  ad=0.725 as=0.725 pd=5.58 ps=5.58
 * Discharge in reset. Long, so it cannot draw much current from xm6 while FP
@@ -43,7 +45,8 @@ xm12  rn1  inn  tp   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2    ad=0.696 as=
 * tail well above the pair's current, as in stage 1N
 xm13  tp   ckb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 * Discharge in reset. Their release sets where RP1 and RN1 start, so they are
-* doubled in length to halve their share of the tap 1 offset.
+* doubled in length, which cuts their share of the tap 1 offset from 2.3 to
+* 1.6 mV rss.
 xm14  rp1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm15  rn1  ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tail held at VSS in reset, as in stage 1N
@@ -53,7 +56,7 @@ xm48  tp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * Stage 2P: RP1 and RN1 turn FP1 and FN1 down
 * ------------------------------------------------------------------------------
 * Regular threshold and longer, so RP1 rises further before FP1 falls. Their
-* share of the tap 1 offset drops from 3.6 to 1.6 mV.
+* share of the tap 1 offset drops from 3.6 to 1.5 mV rss.
 xm16  fp1  rp1  vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.2  ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm17  fn1  rn1  vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.2  ad=0.29  as=0.29  pd=2.58 ps=2.58
 * precharge, weak to limit the current through xm16 while RP1 resets
@@ -71,8 +74,8 @@ xm23  fn1b fn1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=
 * Latch
 * ------------------------------------------------------------------------------
 * Cross-coupled pair on the latch nodes LP and LN, sources released only by a
-* preamplifier path. 0.24 um2 a device, which keeps the nMOS half of the latch
-* under 1 mV of the tap 7 offset.
+* preamplifier path. 0.24 um2 a device, which with the nMOS path tails cuts
+* the latch's share of the tap 7 offset from 1.8 to 1.0 mV rss.
 xm24  lp   ln   sp   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
 xm25  ln   lp   sn   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
 xm26  lp   ln   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -1,0 +1,202 @@
+=======================
+Habix comparator offset
+=======================
+
+1. Offset breakdown
+===================
+
+The offset of habix_comparator is broken down by device at the common modes of
+taps 1, 4 and 7. For each MOS device a copy of the comparator is made with a
+5 mV DC source in series with that device's gate, and the offset bench's
+12-step trip search is run on the copy at tt and 27 C, without mismatch. The
+trip shift divided by 5 mV is the device's gain to the input. Its share is the
+gain times the threshold sigma that the PDK coefficient gives the device (Avt
+over the square root of W x L), and the shares are added as a root sum of
+squares (rss). The input devices are run at -5 mV too, and their gains agree
+with the +5 mV runs within 0.004 at every tap, so the trip search is linear
+over that range.
+
+All figures are from the schematic. The breakdown and the 30-sample figure
+beside it come from one command:
+
+.. code-block:: sh
+
+   make offset-breakdown
+
+It runs ``signoff sim bench/design/breakdown.toml breakdown --corner tt``,
+then the offset bench with 30 fixed-seed samples at 27 C, then
+``python3 -m habix.breakdown report``.
+
+1.1 Before sizing
+-----------------
+
+The table below is the comparator as it stood once the clock-driven
+compensation devices were removed, with the resized clock driver of Section 3,
+from the steps of ``make offset-breakdown``.
+Devices with a share under 0.3 mV at every tap are summed under "others", and
+the gain and share columns are in V/V and mV.
+
+==========  ==========================  ======  ==============  ==============  ==============
+Device      Model, W/L (um)             Sigma   Tap 1           Tap 4           Tap 7
+                                        (mV)    gain   share    gain   share    gain   share
+==========  ==========================  ======  ==============  ==============  ==============
+xm12        pfet_01v8_lvt, 2.4/2        5.0     +1.031   5.13   -0.008   0.04   -0.008   0.04
+xm11        pfet_01v8_lvt, 2.4/2        5.0     -1.020   5.07   +0.016   0.08   +0.012   0.06
+xm2         nfet_01v8_lvt, 2.4/1        3.5     -0.020   0.07   +1.023   3.60   +1.016   3.58
+xm1         nfet_01v8_lvt, 2.4/1        3.5     +0.020   0.07   -1.016   3.58   -1.012   3.56
+xm7         pfet_01v8_lvt, 1/0.35       18.4    +0.000   0.00   -0.109   2.01   -0.148   2.73
+xm6         pfet_01v8_lvt, 1/0.35       18.4    -0.004   0.07   +0.109   2.01   +0.148   2.73
+xm17        nfet_01v8_lvt, 1/0.15       14.1    -0.184   2.59   +0.000   0.00   +0.000   0.00
+xm16        nfet_01v8_lvt, 1/0.15       14.1    +0.180   2.53   +0.000   0.00   +0.000   0.00
+xm15        nfet_01v8, 0.42/0.15        13.4    -0.125   1.67   +0.000   0.00   +0.000   0.00
+xm14        nfet_01v8, 0.42/0.15        13.4    +0.121   1.62   +0.000   0.00   -0.004   0.05
+xm33        nfet_01v8, 1/0.15           8.7     +0.000   0.00   +0.051   0.44   +0.105   0.91
+xm25        nfet_01v8, 1/0.15           8.7     -0.043   0.37   -0.043   0.37   -0.105   0.91
+xm28        nfet_01v8, 1/0.15           8.7     +0.000   0.00   -0.051   0.44   -0.105   0.91
+xm24        nfet_01v8, 1/0.15           8.7     +0.039   0.34   +0.043   0.37   +0.102   0.88
+xm5         pfet_01v8, 0.6/0.15         19.5    +0.000   0.00   -0.027   0.53   -0.039   0.76
+xm4         pfet_01v8, 0.6/0.15         19.5    +0.000   0.00   +0.027   0.53   +0.039   0.76
+xm21        pfet_01v8, 1/0.15           15.1    -0.035   0.53   +0.000   0.00   +0.000   0.00
+xm23        pfet_01v8, 1/0.15           15.1    +0.035   0.53   +0.000   0.00   +0.000   0.00
+xm29        nfet_01v8, 0.5/0.15         12.3    -0.035   0.43   +0.000   0.00   +0.000   0.00
+xm31        nfet_01v8, 0.5/0.15         12.3    +0.031   0.38   +0.000   0.00   +0.000   0.00
+others                                                   0.35            0.11            0.14
+rss                                                      8.47            5.93            6.70
+30 samples                                              10.74            6.61            6.92
+==========  ==========================  ======  ==============  ==============  ==============
+
+The nominal trip points were -3.99, -0.65 and +1.83 mV. One path decides at
+each tap. At tap 1 the pMOS pair has a gain of 1.03 and the nMOS pair 0.02, and
+at taps 4 and 7 it is the other way round, so neither pair's sigma is averaged
+with the other's. Past the input pairs, the offset sits in the stage 2 device
+of the deciding path (xm16 and xm17 at tap 1, xm6 and xm7 at taps 4 and 7), in
+the RP1 and RN1 resets at tap 1, and in the latch nMOS at tap 7. The output
+buffers, the SR latch and the pMOS half of the latch add under 0.1 mV each.
+
+At tap 1 the 30-sample figure is 27% above the rss, which is more than the
+spread of a 30-sample estimate (about 13%). The breakdown moves thresholds
+only, and the PDK's mismatch model varies more than that, so the rss is a lower
+bound.
+
+1.2 After sizing
+----------------
+
+The table below is the comparator of Section 2. The breakdown is from
+``signoff sim bench/design/breakdown.toml breakdown --corner tt`` and the
+30-sample figure from the 27 C run of the offset row in Section 4.
+
+==========  ==========================  ======  ==============  ==============  ==============
+Device      Model, W/L (um)             Sigma   Tap 1           Tap 4           Tap 7
+                                        (mV)    gain   share    gain   share    gain   share
+==========  ==========================  ======  ==============  ==============  ==============
+xm12        pfet_01v8_lvt, 2.4/2        5.0     +1.016   5.05   -0.008   0.04   -0.004   0.02
+xm11        pfet_01v8_lvt, 2.4/2        5.0     -1.008   5.01   +0.016   0.08   +0.016   0.08
+xm2         nfet_01v8_lvt, 2.4/1        3.5     -0.004   0.01   +1.016   3.58   +1.020   3.59
+xm1         nfet_01v8_lvt, 2.4/1        3.5     +0.004   0.01   -1.012   3.56   -1.012   3.56
+xm6         pfet_01v8, 2.5/0.3          6.8     +0.000   0.00   +0.109   0.74   +0.234   1.58
+xm7         pfet_01v8, 2.5/0.3          6.8     +0.000   0.00   -0.109   0.74   -0.230   1.56
+xm15        nfet_01v8, 0.42/0.3         9.5     -0.121   1.14   +0.000   0.00   +0.004   0.04
+xm14        nfet_01v8, 0.42/0.3         9.5     +0.117   1.11   +0.000   0.00   +0.000   0.00
+xm17        nfet_01v8, 1/0.2            7.5     -0.145   1.08   +0.000   0.00   +0.000   0.00
+xm16        nfet_01v8, 1/0.2            7.5     +0.141   1.06   +0.000   0.00   +0.000   0.00
+xm29        nfet_01v8, 0.5/0.15         12.3    -0.066   0.81   +0.000   0.00   +0.000   0.00
+xm31        nfet_01v8, 0.5/0.15         12.3    +0.062   0.77   +0.000   0.00   +0.000   0.00
+xm24        nfet_01v8, 1.2/0.2          6.9     +0.043   0.29   +0.027   0.19   +0.082   0.56
+xm25        nfet_01v8, 1.2/0.2          6.9     -0.047   0.32   -0.027   0.19   -0.078   0.54
+xm33        nfet_01v8, 1.2/0.2          6.9     +0.000   0.00   +0.027   0.19   +0.066   0.45
+xm28        nfet_01v8, 1.2/0.2          6.9     +0.000   0.00   -0.027   0.19   -0.063   0.43
+xm21        pfet_01v8, 1/0.15           15.1    -0.023   0.35   +0.000   0.00   +0.000   0.00
+others                                                   0.43            0.00            0.16
+rss                                                      7.56            5.17            5.62
+30 samples                                               8.36            5.58            5.73
+==========  ==========================  ======  ==============  ==============  ==============
+
+The nominal trip points are -3.47, -0.75 and +1.26 mV. Past the input pairs
+the rss at tap 7 fell from 4.4 to 2.4 mV and at tap 4 from 3.1 to 1.1 mV, so
+the nMOS pair now holds 81% of the variance at tap 7 and 95% at tap 4. At tap 1
+the rest fell from 4.4 to 2.6 mV, but the pMOS pair alone still gives 7.1 mV,
+because it decides there without the nMOS pair. Tap 1 cannot meet 7 mV by
+stage 2 and latch sizing alone. It needs a larger pMOS pair or an nMOS path
+that shares the tap 1 decision.
+
+2. Sizing
+=========
+
+The input pairs, their tails and tail resets, and the injection paths were not
+changed. Every other device was sized from the breakdown of Section 1.1, and
+the reset and precharge devices also for power. The table lists each change.
+
+============  ==========================  ==========================  ==========================================
+Device        Before                      After                       Reason
+============  ==========================  ==========================  ==========================================
+xm6, xm7      pfet_01v8_lvt, 1/0.35       pfet_01v8, 2.5/0.3          share at taps 4 and 7; the higher
+                                                                      threshold lets FP swing further
+xm8, xm9      nfet_01v8, 0.42/0.15        nfet_01v8, 0.42/0.5         current through xm6 in reset
+xm14, xm15    nfet_01v8, 0.42/0.15        nfet_01v8, 0.42/0.3         share at tap 1
+xm16, xm17    nfet_01v8_lvt, 1/0.15       nfet_01v8, 1/0.2            share at tap 1; RP1 swings further
+xm18, xm19    pfet_01v8, 0.6/0.15         pfet_01v8, 0.42/0.3         current through xm16 in reset
+xm24, xm25    nfet_01v8, 1/0.15           nfet_01v8, 1.2/0.2          share at tap 7
+xm28, xm33    nfet_01v8, 1/0.15           nfet_01v8, 1.2/0.2          share at tap 7
+xm36, xm37    pfet_01v8, 0.84/0.15        pfet_01v8, 0.5/0.15         clock load
+============  ==========================  ==========================  ==========================================
+
+Note that a higher threshold in stage 2N is not free at tap 7. With xm6 and xm7
+at 1.5/0.4 FP fell 1.6 V before RP moved at ff_hot, the nMOS pair neared its
+linear region, and the gain of xm6 at tap 7 rose to 0.35, against 0.24 at
+1.2/0.2. The length was therefore held at 0.3 um.
+
+3. Clock driver
+===============
+
+The clock driver's chains were sized for the slices' compensation devices,
+which loaded CK and CKB heavily. One slice now loads CK with 7.9 fF and CKB
+with 10.2 fF (a scratch run with ideal clock edges), so the macro's CK carries
+about 100 fF with its wiring. The chains were scaled down to about 60% (output stages 5.5/20 um on CK and 5.2/11 um on
+CKB, nMOS/pMOS), which cut the driver from 275 uW to 225 uW at tt (``make
+power-split`` before and after). A first cut with a 16 um CK pull-up was about
+7 uW lower in a scratch run, but its slower rising CK edge raised the one-slice
+kick on VIN by about 0.9 mV between 0.85 V and 1 V. CK rises in under 100 ps
+and CKB falls within 14 ps of it at tt and ss_cold, in scratch runs of the
+whole macro.
+
+4. Results
+==========
+
+Every figure below is from the schematic, run with the command given. The
+offset rows are 30 fixed-seed samples at tt.
+
+===================================  =========  ================================  ===============================================================
+Row                                  Limit      Figure                            Command
+===================================  =========  ================================  ===============================================================
+offset_tap1, -40 / 27 / 85 C         7 mV       7.99 / 8.36 / 8.59 mV, missed     ``signoff sim signoff/habix.toml offset --corner tt --samples 30 -j 2``
+offset_tap4, -40 / 27 / 85 C         7 mV       5.45 / 5.58 / 5.75 mV             as above
+offset_tap7, -40 / 27 / 85 C         7 mV       5.73 / 5.73 / 5.78 mV             as above
+decision_time at ss_cold             2.0 ns     1.87 ns (tap 1), 1.08 ns (tap 4)  ``signoff sim signoff/habix.toml decision --corner ss_cold``
+noise at tt / ss_cold / ff_hot       1 mV       0.87 / 0.63 / 1.03 mV, missed     ``signoff sim signoff/habix.toml noise --corner CORNER``
+power at tt                          1 mW       0.950 mW                          ``make power-split``
+one-slice kick at 0.55 / 0.85 /      none       10.77 / 3.22 / 6.11 mV            ``signoff sim signoff/habix.toml kick_sweep --corner tt``
+1.05 V at tt
+===================================  =========  ================================  ===============================================================
+
+Before the sizing, on the same clock driver, the offset was 10.74, 6.61 and
+6.92 mV at 27 C (Section 1.1), the decision time at ss_cold 1.67 ns at tap 1,
+and the noise at ff_hot 1.26 mV. The sizing costs 0.2 ns at tap 1, where the
+pMOS path decides through stage 2P and the latch. The power was 0.975 mW on
+the previous clock driver.
+
+The power splits as follows at tt, from the same command.
+
+======================  ========
+Block                   Power
+======================  ========
+clock driver            225 uW
+seven slices            613 uW
+encoder and CODE loads  81 uW
+ladder, REFP and REFN   31 uW
+======================  ========
+
+The noise at ff_hot is set by the nMOS path at tap 7, which integrates for
+only 0.20 ns, so the band of the .noise estimate reaches 2.5 GHz. Nearly all of
+it is the channel noise of the input pair. More charge on FP and FN lowers it,
+at about 9 uW for each fF on both nodes in the macro, and a higher trip point
+in stage 2N raises the tap 7 offset (Section 2).

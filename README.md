@@ -92,8 +92,8 @@ The comparator keeps the six parts of the reference circuit: the nMOS and pMOS p
 |---|---|
 | spice/ | one hand-written subcircuit a block; habix_encoder.spice is generated |
 | rtl/, syn/ | encoder SystemVerilog, its Yosys script, netlist writer and STA script |
-| bench/ | ngspice testbenches, one a row of the specification, and the ramp source writer |
-| habix/ | measurement code for the ramp, kickback and power benches |
+| bench/ | ngspice testbenches, one a row of the specification, and the ramp source writer; design runs outside CI in bench/design/ |
+| habix/ | measurement code for the ramp, kickback and power benches, and the offset breakdown |
 | tests/ | pytest tests of the measurement code, with their cases in tests/cases/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes and failures |
+| doc/ | design review table, design notes and failures, offset breakdown and slice sizing |
