@@ -149,6 +149,13 @@ foreach sign 1 -1
   tran 10p 13.5n
   let half = v(vdd)[0] / 2
   let last = length(v(ck)) - 1
+
+  * A measure that finds no crossing leaves its vector as it was, so each
+  * starts negative and an output that never crossed counts as a fault.
+  let tck = -1
+  let tout1 = -1
+  let tout4 = -1
+  let tout7 = -1
   meas tran tck when v(ck)=$&half rise=3
   meas tran tout1 when v(out1)=$&half cross=last
   meas tran mid1 find v(out1) at=10.5n
