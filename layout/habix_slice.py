@@ -1,0 +1,534 @@
+# ==============================================================================
+# habix_slice.py : draws the habix_slice layout with klayout.db
+# ==============================================================================
+"""Usage: $PYTHON_EXE layout/habix_slice.py build/layout/habix_slice.gds"""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+NETLIST = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "habix_slice.spice"))
+TOP     = "habix_slice"
+KIT     = "sky130_fd_pr__"
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# Type, W and L come from the netlist and nets, row and slots from this table, so
+# LVS still compares the drawing with an independent netlist. Slots count outward
+# from the mirror axis, negative on the left (FP) side, so a slot at -k is the
+# mirror image of one at +k. A device's W is shared equally by its slots, and a
+# slot holds as many fingers as keep each finger within FINGER.
+DEVICES = {
+    # name          drain      gate    source     row  slots
+    "xcomp.xm1":    ("fp",      "inp",  "tn",      "n", (-2, 2)),
+    "xcomp.xm2":    ("fn",      "inn",  "tn",      "n", (-1, 1)),
+    # Unpaired devices (xm48, xm38, xm39) sit between a dummy and the tail, so
+    # no signal pair sees them on one side only.
+    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "n", (-4,)),
+    "xcomp.xm3":    ("tn",      "ck",   "vss",     "n", (-5, 5)),
+    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "n", (-6,)),
+    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "n", (6,)),
+    "xcomp.xm24":   ("lp",      "ln",   "sp",      "n", (-7,)),
+    "xcomp.xm25":   ("ln",      "lp",   "sn",      "n", (7,)),
+    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "n", (-8,)),
+    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "n", (8,)),
+    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "n", (-9,)),
+    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "n", (9,)),
+    "xcomp.xm28":   ("sn",      "rp",   "vss",     "n", (-10,)),
+    "xcomp.xm33":   ("sp",      "rn",   "vss",     "n", (10,)),
+    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "n", (-11,)),
+    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "n", (11,)),
+    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "n", (-12,)),
+    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "n", (12,)),
+    "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "n", (-13,)),
+    "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "n", (13,)),
+    "xcomp.xm8":    ("rp",      "ckb",  "vss",     "n", (-14,)),
+    "xcomp.xm9":    ("rn",      "ckb",  "vss",     "n", (14,)),
+    "xcomp.xm50":   ("lpb",     "lp",   "vss",     "n", (-15,)),
+    "xcomp.xm52":   ("lnb",     "ln",   "vss",     "n", (15,)),
+    "xcomp.xm54":   ("outp",    "lpb",  "vss",     "n", (-16,)),
+    "xcomp.xm56":   ("outn",    "lnb",  "vss",     "n", (16,)),
+    # SR latch, set gate and output inverter left, reset gate and dummy right,
+    # so OUTP and OUTN stay local and equally loaded
+    "xlatch.xm4":   ("set_x",   "outp", "vss",     "n", (-17,)),
+    "xlatch.xm8":   ("reset_x", "outn", "vss",     "n", (17,)),
+    "xlatch.xm3":   ("q",       "qb",   "set_x",   "n", (-18,)),
+    "xlatch.xm7":   ("qb",      "q",    "reset_x", "n", (18,)),
+    "xm1":          ("out",     "q",    "vss",     "n", (-19,)),
+    "xlatch.xm9":   ("dummy",   "qb",   "vss",     "n", (19,)),
+
+    "xcomp.xm11":   ("rp1",     "inp",  "tp",      "p", (-2, 2)),
+    "xcomp.xm12":   ("rn1",     "inn",  "tp",      "p", (-1, 1)),
+    "xcomp.xm38":   ("sp",      "ck",   "sn",      "p", (-4,)),
+    "xcomp.xm39":   ("tn",      "ck",   "vdd",     "p", (4,)),
+    "xcomp.xm13":   ("tp",      "ckb",  "vdd",     "p", (-5, 5)),
+    "xcomp.xm26":   ("lp",      "ln",   "vdd",     "p", (-6,)),
+    "xcomp.xm27":   ("ln",      "lp",   "vdd",     "p", (6,)),
+    "xcomp.xm36":   ("lp",      "ck",   "vdd",     "p", (-7,)),
+    "xcomp.xm37":   ("ln",      "ck",   "vdd",     "p", (7,)),
+    "xcomp.xm6":    ("rp",      "fp",   "vdd",     "p", (-8,)),
+    "xcomp.xm7":    ("rn",      "fn",   "vdd",     "p", (8,)),
+    "xcomp.xm4":    ("fp",      "ck",   "vdd",     "p", (-9,)),
+    "xcomp.xm5":    ("fn",      "ck",   "vdd",     "p", (9,)),
+    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "p", (-10,)),
+    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "p", (10,)),
+    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "p", (-11,)),
+    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "p", (11,)),
+    "xcomp.xm51":   ("lpb",     "lp",   "vdd",     "p", (-12,)),
+    "xcomp.xm53":   ("lnb",     "ln",   "vdd",     "p", (12,)),
+    "xcomp.xm55":   ("outp",    "lpb",  "vdd",     "p", (-13,)),
+    "xcomp.xm57":   ("outn",    "lnb",  "vdd",     "p", (13,)),
+    "xlatch.xm1":   ("q",       "outp", "vdd",     "p", (-14,)),
+    "xlatch.xm5":   ("qb",      "outn", "vdd",     "p", (14,)),
+    "xlatch.xm2":   ("q",       "qb",   "vdd",     "p", (-15,)),
+    "xlatch.xm6":   ("qb",      "q",    "vdd",     "p", (15,)),
+    "xm2":          ("out",     "q",    "vdd",     "p", (-16,)),
+    "xlatch.xm10":  ("dummy",   "qb",   "vdd",     "p", (16,)),
+}
+
+# The input pairs are one-dimensional common-centroid quads (dummy, A, B, B, A,
+# dummy) rather than two-dimensional ones (A B over B A). All four fingers share
+# one row, so both devices have their centroid on the axis in x and at the same
+# height in y, and linear gradients cancel in both directions. A 2-D quad would
+# need a second diffusion row for each pair, whose pins would cross the first
+# row's fingers on the way to the channel and load the two drains unequally.
+# Kickback compensation devices, if any come back, take the slots just outside
+# their pair's dummies.
+
+# Drains face the axis in these devices, so in each half of a quad the two
+# drains sit side by side and every drain has the same neighbours.
+INWARD = {"xcomp.xm1", "xcomp.xm11"}
+
+# Dummy fingers take the type and finger size of the device named, and tie
+# gate, source and drain to their row's supply, so LVS drops them.
+DUMMIES = {
+    # name       like          row  slots
+    "nquad":  ("xcomp.xm1",  "n", (-3, 3)),
+    "pquad":  ("xcomp.xm11", "p", (-3, 3)),
+}
+
+# ------------------------------------------------------------------------------
+# Routing channel
+# ------------------------------------------------------------------------------
+# Horizontal metal3 tracks from the nMOS row (first) to the pMOS row. Two nets
+# on one track are the left and right halves of a mirror pair. The two nets of
+# a pair that crosses the axis lie side by side between grounded shields (vss),
+# so each sees its partner on one side and a shield on the other. Nets with more
+# pins in the nMOS row sit low and those with more in the pMOS row sit high.
+TRACKS = [
+    "tn", "ckb", "set_x reset_x", "rp rn", "fp1b fn1b", "fp1 fn1", "lpb lnb", "outp outn",
+    "out dummy", "vss", "fp", "fn", "vss", "jp", "jn", "vss", "sp", "sn", "vss", "inp",
+    "inn", "vss", "lp", "ln", "vss", "rp1", "rn1", "vss", "q", "qb", "tp", "ck",
+]
+
+# Each pair's tracks are drawn as mirror images over the hull of both nets' pins,
+# so the two wires have equal length even where a quad puts their pins apart.
+# The shared nets' tracks are made symmetric about the axis in the same way.
+PAIRS = [
+    ("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1"), ("inp", "inn"),
+    ("lp", "ln"), ("sp", "sn"), ("jp", "jn"), ("fp1b", "fn1b"), ("lpb", "lnb"),
+    ("outp", "outn"), ("set_x", "reset_x"), ("out", "dummy"), ("q", "qb"),
+]
+SYMMETRIC = ["tn", "tp", "ck", "ckb"]
+
+PORTS = ["vdd", "vss", "inp", "inn", "ck", "ckb", "out"]
+SUPPLY = {"n": "vss", "p": "vdd"}
+
+# ------------------------------------------------------------------------------
+# Layers and rules (um)
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "met1_label": (68, 5), "met3_label": (70, 5),
+}
+
+GAP       = 0.7     # terminal to terminal, across a finger and between fingers
+CONTACT   = 0.36    # licon and mcon pitch along a column
+GATE_STEP = 0.45    # diffusion edge to the gate contact's centre
+TAP_Y     = -1.2    # supply tap centre, below the diffusion
+RAIL      = (-1.6, -0.8)
+TRACK_GAP = 1.0     # from the highest via pad of a row to the first track
+TRACK     = 0.8     # metal3 track pitch
+WIDE      = 0.4     # metal3 track width
+MARGIN    = 0.8     # outermost pins to the shield drops and the ends of the rails
+FINGER    = 2.0     # widest finger; a wider slot is split into more fingers
+NARROWEST = 0.42    # narrowest finger the kit models
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def reach(length):
+    """Contact and pin offsets from a finger's centre. The contact sits at the
+    gate, so the junctions match the schematic's 0.29 um, and metal1 jogs out to
+    the pin."""
+    contact = snap(length / 2 + 0.145)
+    return contact, max(GAP, contact)
+
+
+class Drawing:
+    def __init__(self, cell, layout):
+        self.cell = cell
+        self.layout = layout
+        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, left, bottom, right, top):
+        box = db.DBox(snap(min(left, right)), snap(min(bottom, top)), snap(max(left, right)), snap(max(bottom, top)))
+        self.cell.shapes(self.index[layer]).insert(box)
+
+    def square(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+# ------------------------------------------------------------------------------
+# Sizes from the netlist
+# ------------------------------------------------------------------------------
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined, lower case, comments dropped."""
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            text = raw.split("$")[0].strip().lower()
+            if not text or text.startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+    return lines
+
+
+def subcircuits(path, found=None):
+    """Body lines of every .subckt in the file and the files it includes."""
+    found = {} if found is None else found
+    body = None
+    for line in spice_lines(path):
+        words = line.split()
+        if words[0] == ".include":
+            subcircuits(os.path.join(os.path.dirname(path), words[1].strip("'\"")), found)
+        elif words[0] == ".subckt":
+            body = found.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None:
+            body.append(words)
+    return found
+
+
+def netlist_devices(path=NETLIST, top=TOP):
+    """{flat name: (type, w, l)} of every kit transistor under the top cell."""
+    cells = subcircuits(path)
+    if top not in cells:
+        sys.exit(f"{path}: no subcircuit {top}")
+    devices = {}
+
+    def walk(cell, prefix):
+        for words in cells[cell]:
+            if words[0].startswith("."):
+                continue
+            if not words[0].startswith("x"):
+                sys.exit(f"{path}: {prefix}{words[0]} is no kit transistor, and the drawing has none")
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            model = [word for word in words if "=" not in word][-1]
+            name = prefix + words[0]
+            if model in cells:
+                walk(model, name + ".")
+            elif model.startswith(KIT):
+                if float(values.get("m", 1)) != 1 or float(values.get("nf", 1)) != 1:
+                    sys.exit(f"{path}: {name} uses m or nf, which the drawing does not follow")
+                try:
+                    devices[name] = (model[len(KIT):], float(values["w"]), float(values["l"]))
+                except (KeyError, ValueError):
+                    sys.exit(f"{path}: {name} has no plain w and l in um")
+            else:
+                sys.exit(f"{path}: {name} instantiates unknown {model}")
+
+    walk(top, "")
+    return devices
+
+
+def check_table(devices):
+    """Both lists name the same transistors, each on its own row."""
+    missing = sorted(set(DEVICES) - set(devices))
+    extra = sorted(set(devices) - set(DEVICES))
+    if missing or extra:
+        lines = [f"  in DEVICES, not in {NETLIST}: {', '.join(missing)}" if missing else "",
+                 f"  in {NETLIST}, not in DEVICES: {', '.join(extra)}" if extra else ""]
+        sys.exit("device table and netlist differ\n" + "\n".join(line for line in lines if line))
+    for name, (kind, *_) in devices.items():
+        row = DEVICES[name][3]
+        if kind.split("_")[0] != {"n": "nfet", "p": "pfet"}[row]:
+            sys.exit(f"{name} is {kind} but sits in the {row} row")
+
+
+# ------------------------------------------------------------------------------
+# Devices from layers
+# ------------------------------------------------------------------------------
+# A row is drawn in its own frame, with the diffusion from y = 0 to W, the supply
+# rail below and the channel above. The pMOS row is the same frame turned over.
+
+class Row:
+    def __init__(self, drawing, kind, base):
+        self.drawing = drawing
+        self.kind = kind
+        self.base = base
+        self.sign = 1 if kind == "n" else -1
+        self.pins = []
+        self.lvt = []
+        self.extent = [0.0, 0.0]
+
+    def y(self, local):
+        return self.base + self.sign * local
+
+    def box(self, layer, left, bottom, right, top):
+        self.drawing.box(layer, left, self.y(bottom), right, self.y(top))
+
+    def square(self, layer, x, y, width, height=None):
+        self.drawing.square(layer, x, self.y(y), width, height)
+
+    def column(self, x, pin, width, net):
+        count = max(1, int((width - 0.25) / CONTACT) + 1)
+        first = width / 2 - (count - 1) * CONTACT / 2
+        rows = [first + k * CONTACT for k in range(count)]
+        for y in rows:
+            self.square("licon", x, y, 0.17)
+            self.square("mcon", x, y, 0.17)
+        self.box("li", x - 0.085, rows[0] - 0.175, x + 0.085, rows[-1] + 0.175)
+        self.box("met1", x - 0.13, rows[0] - 0.145, x + 0.13, rows[-1] + 0.145)
+        if net == SUPPLY[self.kind]:
+            self.box("met1", x, rows[0] - 0.145, pin, rows[0] + 0.115)
+            self.box("met1", pin - 0.13, RAIL[1], pin + 0.13, rows[0] + 0.115)
+        else:
+            top = width + GATE_STEP
+            self.box("met1", x, rows[-1] - 0.115, pin, rows[-1] + 0.145)
+            self.box("met1", pin - 0.13, rows[-1] - 0.115, pin + 0.13, top)
+            self.pin(pin, top, net)
+
+    def gate(self, x, length, width, net):
+        down = net == SUPPLY[self.kind]
+        y = -GATE_STEP if down else width + GATE_STEP
+        pad = max(length, 0.33)
+        if down:
+            self.box("poly", x - length / 2, y - 0.135, x + length / 2, width + 0.13)
+        else:
+            self.box("poly", x - length / 2, -0.13, x + length / 2, y + 0.135)
+        self.square("poly", x, y, pad, 0.27)
+        self.square("licon", x, y, 0.17)
+        self.square("npc", x, y, 0.37)
+        self.square("li", x, y, 0.17, 0.35)
+        self.square("mcon", x, y, 0.17)
+        self.square("met1", x, y, 0.32)
+        if down:
+            self.box("met1", x - 0.16, RAIL[1], x + 0.16, y)
+        else:
+            self.pin(x, y, net)
+
+    def pin(self, x, y, net):
+        self.square("via1", x, y, 0.15)
+        self.square("met1", x, y, 0.32)
+        self.square("met2", x, y, 0.37)
+        self.pins.append((net, x, self.y(y)))
+
+    def finger(self, x, width, length, drain, gate, source, lvt, inward):
+        contact, pin = reach(length)
+        left, right = (source, drain) if (x >= 0) != inward else (drain, source)
+        self.box("diff", x - contact - 0.145, 0, x + contact + 0.145, width)
+        self.column(x - contact, x - pin, width, left)
+        self.column(x + contact, x + pin, width, right)
+        self.gate(x, length, width, gate)
+        if lvt:
+            self.lvt.append((x - pin - GAP / 2, x + pin + GAP / 2))
+        self.extent = [min(self.extent[0], x - pin), max(self.extent[1], x + pin)]
+
+    def supplies(self, left, right, height):
+        implant, opposite = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
+        self.box(implant, left, -0.125, right, height + 0.125)
+        for low, high in self.lvt:
+            self.box("lvtn", low, -0.18, high, height + 0.18)
+        self.box("tap", left, TAP_Y - 0.205, right, TAP_Y + 0.205)
+        self.box(opposite, left - 0.125, TAP_Y - 0.33, right + 0.125, TAP_Y + 0.33)
+        self.box("li", left + 0.1, TAP_Y - 0.085, right - 0.1, TAP_Y + 0.085)
+        x = left + 0.27
+        while x < right - 0.27:
+            self.square("licon", x, TAP_Y, 0.17)
+            self.square("mcon", x, TAP_Y, 0.17)
+            x += CONTACT
+        self.box("met1", left - 0.2, RAIL[0], right + 0.2, RAIL[1])
+        if self.kind == "p":
+            self.box("nwell", left - 0.4, RAIL[0] - 0.2, right + 0.4, height + 0.4)
+        middle = (RAIL[0] + RAIL[1]) / 2
+        self.drawing.label("met1_label", SUPPLY[self.kind], left, self.y(middle))
+
+
+def split(width, slots):
+    """Fingers a slot and the width of each."""
+    count = max(1, math.ceil(width / len(slots) / FINGER - 1e-9))
+    return count, width / len(slots) / count
+
+
+def fingers(devices):
+    """(device, row, slot, index, type, finger width, length, drain, gate, source)"""
+    found, size = [], {}
+    for name, (drain, gate, source, row, slots) in DEVICES.items():
+        kind, width, length = devices[name]
+        count, finger = split(width, slots)
+        if finger < NARROWEST - 1e-9:
+            sys.exit(f"{name}: W of {width} um over {len(slots)} slots leaves {finger:.3f} um fingers")
+        size[name] = (kind, finger, length)
+        for slot in slots:
+            for index in range(count):
+                found.append((name, row, slot, index, kind, finger, length, drain, gate, source))
+    for name, (like, row, slots) in DUMMIES.items():
+        kind, finger, length = size[like]
+        supply = SUPPLY[row]
+        for slot in slots:
+            found.append((name, row, slot, 0, kind, finger, length, supply, supply, supply))
+    return found
+
+
+def places(row_fingers):
+    """x of each finger, slots packed outward from the axis with equal steps on both sides."""
+    step, count = {}, {}
+    for _, _, slot, index, _, _, length, *_ in row_fingers:
+        step[abs(slot)] = max(step.get(abs(slot), 0), 2 * reach(length)[1] + GAP)
+        count[abs(slot)] = max(count.get(abs(slot), 0), index + 1)
+    centre, offset = {}, 0.0
+    for rank in sorted(step):
+        centre[rank] = offset + step[rank] * count[rank] / 2
+        offset += step[rank] * count[rank]
+    where = {}
+    for _, _, slot, index, *_ in row_fingers:
+        rank = abs(slot)
+        x = centre[rank] + (index - (count[rank] - 1) / 2) * step[rank]
+        where[slot, index] = snap(x) * (1 if slot > 0 else -1)
+    return where
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+def spans(pins):
+    """Left and right ends of each net's track."""
+    reach = {}
+    for net, x, _ in pins:
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x), max(high, x))
+    for first, second in PAIRS:
+        if first in reach and second in reach:
+            low = min(reach[first][0], -reach[second][1])
+            high = max(reach[first][1], -reach[second][0])
+            reach[first], reach[second] = (low, high), (-high, -low)
+    for net in SYMMETRIC:
+        if net in reach:
+            side = max(-reach[net][0], reach[net][1])
+            reach[net] = (-side, side)
+    return reach
+
+
+def channel(drawing, pins, bottom, left, right):
+    reach = spans(pins)
+    reach["vss"] = (left, right)
+    level, shields = {}, []
+    for index, nets in enumerate(TRACKS):
+        y = bottom + index * TRACK
+        taken = []
+        for net in nets.split():
+            if net not in reach:
+                continue
+            low, high = reach[net]
+            for other_low, other_high in taken:
+                if low < other_high + 0.7 and other_low < high + 0.7:
+                    sys.exit(f"track {index}: {net} overlaps another net")
+            taken.append((low, high))
+            drawing.box("met3", low - 0.2, y - WIDE / 2, high + 0.2, y + WIDE / 2)
+            if net == "vss":
+                shields.append(y)
+            else:
+                level[net] = y
+            if net in PORTS and net not in SUPPLY.values():
+                drawing.label("met3_label", net, low, y)
+    missing = sorted({net for net, _, _ in pins} - set(level))
+    if missing:
+        sys.exit(f"no track for {', '.join(missing)}")
+
+    # shields down to the vss rail at both ends
+    for x in (left, right):
+        drawing.box("met2", x - 0.1, RAIL[0] + 0.2, x + 0.1, max(shields))
+        drawing.square("via1", x, (RAIL[0] + RAIL[1]) / 2, 0.15)
+        drawing.square("met2", x, (RAIL[0] + RAIL[1]) / 2, 0.37)
+        for y in shields:
+            drawing.square("via2", x, y, 0.2)
+            drawing.square("met2", x, y, 0.37)
+    return level
+
+
+def connect(drawing, pins, level, kind):
+    for net, x, y in pins:
+        track = level[net]
+        if kind == "n":
+            drawing.box("met2", x - 0.1, y, x + 0.1, track)
+            drawing.square("via2", x, track, 0.2)
+            drawing.square("met2", x, track, 0.37)
+        else:
+            drawing.square("via2", x, y, 0.2)
+            drawing.square("met3", x, y, 0.38, 0.7)
+            drawing.square("via3", x, y, 0.2)
+            drawing.box("met4", x - 0.17, track - 0.17, x + 0.17, y + 0.17)
+            drawing.square("via3", x, track, 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Slice
+# ------------------------------------------------------------------------------
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawing = Drawing(layout.create_cell(TOP), layout)
+    devices = netlist_devices()
+    check_table(devices)
+    every = fingers(devices)
+
+    height = {}
+    for kind in ("n", "p"):
+        height[kind] = snap(max(width for _, row, _, _, _, width, *_ in every if row == kind))
+    nmos = Row(drawing, "n", 0.0)
+    bottom = height["n"] + GATE_STEP + TRACK_GAP
+    top = bottom + (len(TRACKS) - 1) * TRACK + TRACK_GAP
+    pmos = Row(drawing, "p", top + height["p"] + GATE_STEP)
+
+    for row in (nmos, pmos):
+        mine = [finger for finger in every if finger[1] == row.kind]
+        where = places(mine)
+        for name, _, slot, index, kind, width, length, drain, gate, source in mine:
+            row.finger(where[slot, index], width, length, drain, gate, source, kind.endswith("_lvt"), name in INWARD)
+
+    left = min(nmos.extent[0], pmos.extent[0]) - MARGIN
+    right = max(nmos.extent[1], pmos.extent[1]) + MARGIN
+    for row in (nmos, pmos):
+        row.supplies(left, right, height[row.kind])
+
+    level = channel(drawing, nmos.pins + pmos.pins, bottom, left, right)
+    connect(drawing, nmos.pins, level, "n")
+    connect(drawing, pmos.pins, level, "p")
+
+    layout.write(path)
+    box = drawing.cell.dbbox()
+    print(f"{path}: habix_slice {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
