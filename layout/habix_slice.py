@@ -14,119 +14,161 @@ TOP     = "habix_slice"
 KIT     = "sky130_fd_pr__"
 
 # ------------------------------------------------------------------------------
+# Rows and channels
+# ------------------------------------------------------------------------------
+# Three blocks, stacked, each an nMOS and a pMOS row that face each other across
+# a short channel of metal3 tracks: the preamplifiers and stage 2N (A), stage 2P,
+# the latch and the injection paths (B), and the output buffers, SR latch and
+# output inverter (C). Rows A-p and B-p share the vdd rail and one well, rows B-n
+# and C-n the vss rail.
+ROWS = {
+    # name  type  facing  clear
+    "an":  ("n",  1,      0.0),
+    "ap":  ("p",  -1,     2.1),
+    "bp":  ("p",  1,      0.0),
+    "bn":  ("n",  -1,     2.8),
+    "cn":  ("n",  1,      0.0),
+    "cp":  ("p",  -1,     2.8),
+}
+
+# Bottom row (pins on metal2) and top row (pins on metal4) of each channel.
+CHANNELS = {
+    "a": ("an", "ap"),
+    "b": ("bp", "bn"),
+    "c": ("cn", "cp"),
+}
+
+# ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 # Type, W and L come from the netlist and nets, row and slots from this table, so
 # LVS still compares the drawing with an independent netlist. Slots count outward
-# from the mirror axis, negative on the left (FP) side, so a slot at -k is the
-# mirror image of one at +k. A device's W is shared equally by its slots, and a
-# slot holds as many fingers as keep each finger within FINGER.
+# from the mirror axis, negative on the left (P) side, so a slot at -k is the
+# mirror image of one at +k. Slot 0 sits on the axis. A device's W is shared
+# equally by its slots, and a slot holds as many fingers as keep each finger
+# within FINGER.
 DEVICES = {
-    # name          drain      gate    source     row  slots
-    "xcomp.xm1":    ("fp",      "inp",  "tn",      "n", (-2, 2)),
-    "xcomp.xm2":    ("fn",      "inn",  "tn",      "n", (-1, 1)),
-    # Unpaired devices (xm48, xm38, xm39) sit between a dummy and the tail, so
-    # no signal pair sees them on one side only.
-    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "n", (-4,)),
-    "xcomp.xm3":    ("tn",      "ck",   "vss",     "n", (-5, 5)),
-    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "n", (-6,)),
-    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "n", (6,)),
-    "xcomp.xm24":   ("lp",      "ln",   "sp",      "n", (-7,)),
-    "xcomp.xm25":   ("ln",      "lp",   "sn",      "n", (7,)),
-    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "n", (-8,)),
-    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "n", (8,)),
-    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "n", (-9,)),
-    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "n", (9,)),
-    "xcomp.xm28":   ("sn",      "rp",   "vss",     "n", (-10,)),
-    "xcomp.xm33":   ("sp",      "rn",   "vss",     "n", (10,)),
-    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "n", (-11,)),
-    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "n", (11,)),
-    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "n", (-12,)),
-    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "n", (12,)),
-    "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "n", (-13,)),
-    "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "n", (13,)),
-    "xcomp.xm8":    ("rp",      "ckb",  "vss",     "n", (-14,)),
-    "xcomp.xm9":    ("rn",      "ckb",  "vss",     "n", (14,)),
-    "xcomp.xm50":   ("lpb",     "lp",   "vss",     "n", (-15,)),
-    "xcomp.xm52":   ("lnb",     "ln",   "vss",     "n", (15,)),
-    "xcomp.xm54":   ("outp",    "lpb",  "vss",     "n", (-16,)),
-    "xcomp.xm56":   ("outn",    "lnb",  "vss",     "n", (16,)),
-    # SR latch, set gate and output inverter left, reset gate and dummy right,
-    # so OUTP and OUTN stay local and equally loaded
-    "xlatch.xm4":   ("set_x",   "outp", "vss",     "n", (-17,)),
-    "xlatch.xm8":   ("reset_x", "outn", "vss",     "n", (17,)),
-    "xlatch.xm3":   ("q",       "qb",   "set_x",   "n", (-18,)),
-    "xlatch.xm7":   ("qb",      "q",    "reset_x", "n", (18,)),
-    "xm1":          ("out",     "q",    "vss",     "n", (-19,)),
-    "xlatch.xm9":   ("dummy",   "qb",   "vss",     "n", (19,)),
+    # name          drain      gate    source     row   slots
+    # stage 1N, stage 1P discharge, stage 2N discharge
+    "xcomp.xm2":    ("fn",      "inn",  "tn",      "an", (-1, 1)),
+    "xcomp.xm1":    ("fp",      "inp",  "tn",      "an", (-2, 2)),
+    "xcomp.xm3":    ("tn",      "ck",   "vss",     "an", (-4, 4)),
+    "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "an", (-5,)),
+    "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "an", (5,)),
+    "xcomp.xm8":    ("rp",      "ckb",  "vss",     "an", (-6,)),
+    "xcomp.xm9":    ("rn",      "ckb",  "vss",     "an", (6,)),
+    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "an", (7,)),
 
-    "xcomp.xm11":   ("rp1",     "inp",  "tp",      "p", (-2, 2)),
-    "xcomp.xm12":   ("rn1",     "inn",  "tp",      "p", (-1, 1)),
-    "xcomp.xm38":   ("sp",      "ck",   "sn",      "p", (-4,)),
-    "xcomp.xm39":   ("tn",      "ck",   "vdd",     "p", (4,)),
-    "xcomp.xm13":   ("tp",      "ckb",  "vdd",     "p", (-5, 5)),
-    "xcomp.xm26":   ("lp",      "ln",   "vdd",     "p", (-6,)),
-    "xcomp.xm27":   ("ln",      "lp",   "vdd",     "p", (6,)),
-    "xcomp.xm36":   ("lp",      "ck",   "vdd",     "p", (-7,)),
-    "xcomp.xm37":   ("ln",      "ck",   "vdd",     "p", (7,)),
-    "xcomp.xm6":    ("rp",      "fp",   "vdd",     "p", (-8,)),
-    "xcomp.xm7":    ("rn",      "fn",   "vdd",     "p", (8,)),
-    "xcomp.xm4":    ("fp",      "ck",   "vdd",     "p", (-9,)),
-    "xcomp.xm5":    ("fn",      "ck",   "vdd",     "p", (9,)),
-    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "p", (-10,)),
-    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "p", (10,)),
-    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "p", (-11,)),
-    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "p", (11,)),
-    "xcomp.xm51":   ("lpb",     "lp",   "vdd",     "p", (-12,)),
-    "xcomp.xm53":   ("lnb",     "ln",   "vdd",     "p", (12,)),
-    "xcomp.xm55":   ("outp",    "lpb",  "vdd",     "p", (-13,)),
-    "xcomp.xm57":   ("outn",    "lnb",  "vdd",     "p", (13,)),
-    "xlatch.xm1":   ("q",       "outp", "vdd",     "p", (-14,)),
-    "xlatch.xm5":   ("qb",      "outn", "vdd",     "p", (14,)),
-    "xlatch.xm2":   ("q",       "qb",   "vdd",     "p", (-15,)),
-    "xlatch.xm6":   ("qb",      "q",    "vdd",     "p", (15,)),
-    "xm2":          ("out",     "q",    "vdd",     "p", (-16,)),
-    "xlatch.xm10":  ("dummy",   "qb",   "vdd",     "p", (16,)),
+    # stage 1P, stage 1N precharge, stage 2N
+    "xcomp.xm12":   ("rn1",     "inn",  "tp",      "ap", (-1, 1)),
+    "xcomp.xm11":   ("rp1",     "inp",  "tp",      "ap", (-2, 2)),
+    "xcomp.xm13":   ("tp",      "ckb",  "vdd",     "ap", (-4, 4)),
+    "xcomp.xm4":    ("fp",      "ck",   "vdd",     "ap", (-5,)),
+    "xcomp.xm5":    ("fn",      "ck",   "vdd",     "ap", (5,)),
+    "xcomp.xm6":    ("rp",      "fp",   "vdd",     "ap", (-6,)),
+    "xcomp.xm7":    ("rn",      "fn",   "vdd",     "ap", (6,)),
+    "xcomp.xm39":   ("tn",      "ck",   "vdd",     "ap", (7,)),
+
+    # latch pMOS, precharge, buffers, stage 2P precharge, inverters
+    "xcomp.xm38":   ("sn",      "ck",   "sp",      "bp", (0,)),
+    "xcomp.xm26":   ("lp",      "ln",   "vdd",     "bp", (-1,)),
+    "xcomp.xm27":   ("ln",      "lp",   "vdd",     "bp", (1,)),
+    "xcomp.xm36":   ("lp",      "ck",   "vdd",     "bp", (-2,)),
+    "xcomp.xm37":   ("ln",      "ck",   "vdd",     "bp", (2,)),
+    "xcomp.xm51":   ("lpb",     "lp",   "vdd",     "bp", (-3,)),
+    "xcomp.xm53":   ("lnb",     "ln",   "vdd",     "bp", (3,)),
+    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "bp", (-4,)),
+    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "bp", (4,)),
+    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "bp", (-5,)),
+    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "bp", (5,)),
+
+    # latch nMOS, tails, injection paths, buffers, stage 2P, inverters
+    "xcomp.xm24":   ("lp",      "ln",   "sp",      "bn", (-1,)),
+    "xcomp.xm25":   ("ln",      "lp",   "sn",      "bn", (1,)),
+    "xcomp.xm50":   ("lpb",     "lp",   "vss",     "bn", (-2,)),
+    "xcomp.xm52":   ("lnb",     "ln",   "vss",     "bn", (2,)),
+    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "bn", (-3,)),
+    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "bn", (3,)),
+    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "bn", (-4,)),
+    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "bn", (4,)),
+    "xcomp.xm33":   ("sp",      "rn",   "vss",     "bn", (-5,)),
+    "xcomp.xm28":   ("sn",      "rp",   "vss",     "bn", (5,)),
+    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "bn", (-6,)),
+    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "bn", (6,)),
+    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "bn", (-7,)),
+    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "bn", (7,)),
+    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "bn", (-8,)),
+    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "bn", (8,)),
+
+    # output buffers, SR latch and output inverter; set side left, reset side right
+    "xcomp.xm54":   ("outp",    "lpb",  "vss",     "cn", (-1,)),
+    "xcomp.xm56":   ("outn",    "lnb",  "vss",     "cn", (1,)),
+    "xlatch.xm4":   ("set_x",   "outp", "vss",     "cn", (-2,)),
+    "xlatch.xm8":   ("reset_x", "outn", "vss",     "cn", (2,)),
+    "xlatch.xm3":   ("q",       "qb",   "set_x",   "cn", (-3,)),
+    "xlatch.xm7":   ("qb",      "q",    "reset_x", "cn", (3,)),
+    "xm1":          ("out",     "q",    "vss",     "cn", (-4,)),
+    "xlatch.xm9":   ("dummy",   "qb",   "vss",     "cn", (4,)),
+
+    "xcomp.xm55":   ("outp",    "lpb",  "vdd",     "cp", (-1,)),
+    "xcomp.xm57":   ("outn",    "lnb",  "vdd",     "cp", (1,)),
+    "xlatch.xm1":   ("q",       "outp", "vdd",     "cp", (-2,)),
+    "xlatch.xm5":   ("qb",      "outn", "vdd",     "cp", (2,)),
+    "xlatch.xm2":   ("q",       "qb",   "vdd",     "cp", (-3,)),
+    "xlatch.xm6":   ("qb",      "q",    "vdd",     "cp", (3,)),
+    "xm2":          ("out",     "q",    "vdd",     "cp", (-4,)),
+    "xlatch.xm10":  ("dummy",   "qb",   "vdd",     "cp", (4,)),
 }
 
 # The input pairs are one-dimensional common-centroid quads (dummy, A, B, B, A,
-# dummy) rather than two-dimensional ones (A B over B A). All four fingers share
-# one row, so both devices have their centroid on the axis in x and at the same
-# height in y, and linear gradients cancel in both directions. A 2-D quad would
-# need a second diffusion row for each pair, whose pins would cross the first
-# row's fingers on the way to the channel and load the two drains unequally.
-# Kickback compensation devices, if any come back, take the slots just outside
-# their pair's dummies.
+# dummy), so both devices of a pair have their centroid on the axis and linear
+# gradients cancel in x and y.
 
 # Drains face the axis in these devices, so in each half of a quad the two
 # drains sit side by side and every drain has the same neighbours.
 INWARD = {"xcomp.xm1", "xcomp.xm11"}
 
 # Dummy fingers take the type and finger size of the device named, and tie
-# gate, source and drain to their row's supply, so LVS drops them.
+# gate, source and drain to their row's supply, so LVS drops them. A device
+# with no partner gets one as its mirror image.
 DUMMIES = {
-    # name       like          row  slots
-    "nquad":  ("xcomp.xm1",  "n", (-3, 3)),
-    "pquad":  ("xcomp.xm11", "p", (-3, 3)),
+    # name        like          row   slots
+    "nquad":   ("xcomp.xm1",  "an", (-3, 3)),
+    "pquad":   ("xcomp.xm11", "ap", (-3, 3)),
+    "ntail":   ("xcomp.xm48", "an", (-7,)),
+    "ptail":   ("xcomp.xm39", "ap", (-7,)),
 }
 
 # ------------------------------------------------------------------------------
-# Routing channel
+# Tracks and lanes
 # ------------------------------------------------------------------------------
-# Horizontal metal3 tracks from the nMOS row (first) to the pMOS row. Two nets
-# on one track are the left and right halves of a mirror pair. The two nets of
-# a pair that crosses the axis lie side by side between grounded shields (vss),
-# so each sees its partner on one side and a shield on the other. Nets with more
-# pins in the nMOS row sit low and those with more in the pMOS row sit high.
-TRACKS = [
-    "tn", "ckb", "set_x reset_x", "rp rn", "fp1b fn1b", "fp1 fn1", "lpb lnb", "outp outn",
-    "out dummy", "vss", "fp", "fn", "vss", "jp", "jn", "vss", "sp", "sn", "vss", "inp",
-    "inn", "vss", "lp", "ln", "vss", "rp1", "rn1", "vss", "q", "qb", "tp", "ck",
-]
+# Tracks of each channel from the bottom row up. Two nets on one track are the
+# left and right halves of a mirror pair. A pair whose nets both cross the axis
+# takes two tracks between vss shields, so each net sees its partner on one side
+# and a shield on the other, and no third net sees one side only.
+TRACKS = {
+    "a": ["tn", "ckb", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "rp1", "rn1",
+          "vss", "rp rn", "ck", "tp"],
+    "b": ["ck", "lpb lnb", "fp1b fn1b", "vss", "lp", "ln", "vss", "fp1", "fn1", "vss",
+          "rp", "rn", "vss", "rp1 rn1", "sp sn", "jp jn"],
+    "c": ["lpb lnb", "outp outn", "set_x reset_x", "vss", "q", "qb", "vss", "out dummy"],
+}
+
+# Nets that pass from one channel to the next on metal4 at a fixed x, through
+# the rows' cleared centres.
+LANES = {
+    # net    x      from  to
+    "ck":   (0.0,  "a",  "b"),
+    "rp1":  (-0.7, "a",  "b"),
+    "rn1":  (0.7,  "a",  "b"),
+    "rp":   (-1.4, "a",  "b"),
+    "rn":   (1.4,  "a",  "b"),
+    "lpb":  (-2.1, "b",  "c"),
+    "lnb":  (2.1,  "b",  "c"),
+}
 
 # Each pair's tracks are drawn as mirror images over the hull of both nets' pins,
-# so the two wires have equal length even where a quad puts their pins apart.
-# The shared nets' tracks are made symmetric about the axis in the same way.
+# and the shared nets' tracks are made symmetric about the axis.
 PAIRS = [
     ("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1"), ("inp", "inn"),
     ("lp", "ln"), ("sp", "sn"), ("jp", "jn"), ("fp1b", "fn1b"), ("lpb", "lnb"),
@@ -136,7 +178,6 @@ SYMMETRIC = ["tn", "tp", "ck", "ckb"]
 
 PORTS = ["vdd", "vss", "inp", "inn", "ck", "ckb", "out"]
 SUPPLY = {"n": "vss", "p": "vdd"}
-
 # ------------------------------------------------------------------------------
 # Layers and rules (um)
 # ------------------------------------------------------------------------------
@@ -154,9 +195,10 @@ GATE_STEP = 0.45    # diffusion edge to the gate contact's centre
 TAP_Y     = -1.2    # supply tap centre, below the diffusion
 RAIL      = (-1.6, -0.8)
 TRACK_GAP = 1.0     # from the highest via pad of a row to the first track
+SHARED    = 2.4     # base to base of two rows back to back on one rail
 TRACK     = 0.8     # metal3 track pitch
 WIDE      = 0.4     # metal3 track width
-MARGIN    = 0.8     # outermost pins to the shield drops and the ends of the rails
+MARGIN    = 0.8     # outermost pins to the vdd straps; the vss straps sit 0.8 further out
 FINGER    = 2.0     # widest finger; a wider slot is split into more fingers
 NARROWEST = 0.42    # narrowest finger the kit models
 
@@ -269,7 +311,9 @@ def check_table(devices):
         sys.exit("device table and netlist differ\n" + "\n".join(line for line in lines if line))
     for name, (kind, *_) in devices.items():
         row = DEVICES[name][3]
-        if kind.split("_")[0] != {"n": "nfet", "p": "pfet"}[row]:
+        if row not in ROWS:
+            sys.exit(f"{name} sits in unknown row {row}")
+        if kind.split("_")[0] != {"n": "nfet", "p": "pfet"}[ROWS[row][0]]:
             sys.exit(f"{name} is {kind} but sits in the {row} row")
 
 
@@ -277,14 +321,15 @@ def check_table(devices):
 # Devices from layers
 # ------------------------------------------------------------------------------
 # A row is drawn in its own frame, with the diffusion from y = 0 to W, the supply
-# rail below and the channel above. The pMOS row is the same frame turned over.
+# rail below and the channel above. A row that faces down is the same frame
+# turned over.
 
 class Row:
-    def __init__(self, drawing, kind, base):
+    def __init__(self, drawing, name, base):
         self.drawing = drawing
-        self.kind = kind
+        self.name = name
+        self.kind, self.sign, self.clear = ROWS[name]
         self.base = base
-        self.sign = 1 if kind == "n" else -1
         self.pins = []
         self.lvt = []
         self.extent = [0.0, 0.0]
@@ -368,8 +413,9 @@ class Row:
         self.box("met1", left - 0.2, RAIL[0], right + 0.2, RAIL[1])
         if self.kind == "p":
             self.box("nwell", left - 0.4, RAIL[0] - 0.2, right + 0.4, height + 0.4)
-        middle = (RAIL[0] + RAIL[1]) / 2
-        self.drawing.label("met1_label", SUPPLY[self.kind], left, self.y(middle))
+
+    def rail(self):
+        return self.y((RAIL[0] + RAIL[1]) / 2)
 
 
 def split(width, slots):
@@ -392,38 +438,48 @@ def fingers(devices):
                 found.append((name, row, slot, index, kind, finger, length, drain, gate, source))
     for name, (like, row, slots) in DUMMIES.items():
         kind, finger, length = size[like]
-        supply = SUPPLY[row]
+        supply = SUPPLY[ROWS[row][0]]
+        count = split(devices[like][1], DEVICES[like][4])[0]
         for slot in slots:
-            found.append((name, row, slot, 0, kind, finger, length, supply, supply, supply))
+            for index in range(count):
+                found.append((name, row, slot, index, kind, finger, length, supply, supply, supply))
     return found
 
 
-def places(row_fingers):
-    """x of each finger, slots packed outward from the axis with equal steps on both sides."""
+def places(row_fingers, clear=0.0):
+    """x of each finger, slots packed outward from the axis with equal steps on
+    both sides; slot 0 straddles the axis, and otherwise the first slots start
+    clear from it."""
     step, count = {}, {}
     for _, _, slot, index, _, _, length, *_ in row_fingers:
         step[abs(slot)] = max(step.get(abs(slot), 0), 2 * reach(length)[1] + GAP)
         count[abs(slot)] = max(count.get(abs(slot), 0), index + 1)
-    centre, offset = {}, 0.0
+    centre, offset = {}, clear
+    if 0 in step:
+        centre[0] = 0.0
+        offset = max(clear, step[0] * count[0] / 2)
     for rank in sorted(step):
+        if rank == 0:
+            continue
         centre[rank] = offset + step[rank] * count[rank] / 2
         offset += step[rank] * count[rank]
     where = {}
     for _, _, slot, index, *_ in row_fingers:
         rank = abs(slot)
         x = centre[rank] + (index - (count[rank] - 1) / 2) * step[rank]
-        where[slot, index] = snap(x) * (1 if slot > 0 else -1)
+        where[slot, index] = snap(x) * (1 if slot >= 0 else -1)
     return where
 
 
 # ------------------------------------------------------------------------------
-# Channel
+# Channels
 # ------------------------------------------------------------------------------
 
-def spans(pins):
-    """Left and right ends of each net's track."""
+def spans(points):
+    """Left and right ends of each net's track, pairs mirrored and shared nets
+    made symmetric."""
     reach = {}
-    for net, x, _ in pins:
+    for net, x in points:
         low, high = reach.get(net, (x, x))
         reach[net] = (min(low, x), max(high, x))
     for first, second in PAIRS:
@@ -431,6 +487,8 @@ def spans(pins):
             low = min(reach[first][0], -reach[second][1])
             high = max(reach[first][1], -reach[second][0])
             reach[first], reach[second] = (low, high), (-high, -low)
+        elif first in reach or second in reach:
+            sys.exit(f"pair {first} {second} has only one net in a channel")
     for net in SYMMETRIC:
         if net in reach:
             side = max(-reach[net][0], reach[net][1])
@@ -438,20 +496,21 @@ def spans(pins):
     return reach
 
 
-def channel(drawing, pins, bottom, left, right):
-    reach = spans(pins)
-    reach["vss"] = (left, right)
+def tracks(drawing, name, points, bottom, shield):
+    """Draws one channel's tracks; returns {net: y} and the vss shields' y."""
+    reach = spans(points)
+    reach["vss"] = (-shield, shield)
     level, shields = {}, []
-    for index, nets in enumerate(TRACKS):
+    for index, nets in enumerate(TRACKS[name]):
         y = bottom + index * TRACK
         taken = []
         for net in nets.split():
             if net not in reach:
-                continue
+                sys.exit(f"channel {name}: {net} has no pin there")
             low, high = reach[net]
             for other_low, other_high in taken:
                 if low < other_high + 0.7 and other_low < high + 0.7:
-                    sys.exit(f"track {index}: {net} overlaps another net")
+                    sys.exit(f"channel {name}, track {index}: {net} overlaps another net")
             taken.append((low, high))
             drawing.box("met3", low - 0.2, y - WIDE / 2, high + 0.2, y + WIDE / 2)
             if net == "vss":
@@ -460,34 +519,49 @@ def channel(drawing, pins, bottom, left, right):
                 level[net] = y
             if net in PORTS and net not in SUPPLY.values():
                 drawing.label("met3_label", net, low, y)
-    missing = sorted({net for net, _, _ in pins} - set(level))
+    missing = sorted({net for net, _ in points} - set(level))
     if missing:
-        sys.exit(f"no track for {', '.join(missing)}")
-
-    # shields down to the vss rail at both ends
-    for x in (left, right):
-        drawing.box("met2", x - 0.1, RAIL[0] + 0.2, x + 0.1, max(shields))
-        drawing.square("via1", x, (RAIL[0] + RAIL[1]) / 2, 0.15)
-        drawing.square("met2", x, (RAIL[0] + RAIL[1]) / 2, 0.37)
-        for y in shields:
-            drawing.square("via2", x, y, 0.2)
-            drawing.square("met2", x, y, 0.37)
-    return level
+        sys.exit(f"channel {name}: no track for {', '.join(missing)}")
+    return level, shields
 
 
-def connect(drawing, pins, level, kind):
+def rise(drawing, pins, level):
+    """Pins of a channel's bottom row, up on metal2."""
+    for net, x, y in pins:
+        drawing.box("met2", x - 0.1, y, x + 0.1, level[net])
+        drawing.square("via2", x, level[net], 0.2)
+        drawing.square("met2", x, level[net], 0.37)
+
+
+def drop(drawing, pins, level):
+    """Pins of a channel's top row, down on metal4."""
     for net, x, y in pins:
         track = level[net]
-        if kind == "n":
-            drawing.box("met2", x - 0.1, y, x + 0.1, track)
-            drawing.square("via2", x, track, 0.2)
-            drawing.square("met2", x, track, 0.37)
-        else:
-            drawing.square("via2", x, y, 0.2)
-            drawing.square("met3", x, y, 0.38, 0.7)
-            drawing.square("via3", x, y, 0.2)
-            drawing.box("met4", x - 0.17, track - 0.17, x + 0.17, y + 0.17)
-            drawing.square("via3", x, track, 0.2)
+        drawing.square("via2", x, y, 0.2)
+        drawing.square("met3", x, y, 0.38, 0.7)
+        drawing.square("via3", x, y, 0.2)
+        drawing.box("met4", x - 0.17, track - 0.17, x + 0.17, y + 0.17)
+        drawing.square("via3", x, track, 0.2)
+
+
+def lanes(drawing, levels):
+    for net, (x, start, end) in LANES.items():
+        low, high = levels[start][net], levels[end][net]
+        drawing.box("met4", x - 0.17, low - 0.17, x + 0.17, high + 0.17)
+        drawing.square("via3", x, low, 0.2)
+        drawing.square("via3", x, high, 0.2)
+
+
+def strap(drawing, x, stops):
+    """A supply strap on metal2, with via1 at each rail and via2 at each shield."""
+    every = stops["rail"] + stops["shield"]
+    drawing.box("met2", x - 0.1, min(every) - 0.2, x + 0.1, max(every) + 0.2)
+    for y in stops["rail"]:
+        drawing.square("via1", x, y, 0.15)
+        drawing.square("met2", x, y, 0.37)
+    for y in stops["shield"]:
+        drawing.square("via2", x, y, 0.2)
+        drawing.square("met2", x, y, 0.37)
 
 
 # ------------------------------------------------------------------------------
@@ -503,27 +577,51 @@ def main(path):
     every = fingers(devices)
 
     height = {}
-    for kind in ("n", "p"):
-        height[kind] = snap(max(width for _, row, _, _, _, width, *_ in every if row == kind))
-    nmos = Row(drawing, "n", 0.0)
-    bottom = height["n"] + GATE_STEP + TRACK_GAP
-    top = bottom + (len(TRACKS) - 1) * TRACK + TRACK_GAP
-    pmos = Row(drawing, "p", top + height["p"] + GATE_STEP)
+    for name in ROWS:
+        widths = [width for _, row, _, _, _, width, *_ in every if row == name]
+        if not widths:
+            sys.exit(f"row {name} holds no device")
+        height[name] = snap(max(widths))
 
-    for row in (nmos, pmos):
-        mine = [finger for finger in every if finger[1] == row.kind]
-        where = places(mine)
+    # rows and channels from the bottom up
+    rows, bottoms, base = {}, {}, 0.0
+    for name, (low, high) in CHANNELS.items():
+        if rows:
+            base = rows[previous].base + SHARED
+        rows[low] = Row(drawing, low, base)
+        bottoms[name] = base + height[low] + GATE_STEP + TRACK_GAP
+        top = bottoms[name] + (len(TRACKS[name]) - 1) * TRACK
+        rows[high] = Row(drawing, high, top + TRACK_GAP + GATE_STEP + height[high])
+        previous = high
+
+    for row in rows.values():
+        mine = [finger for finger in every if finger[1] == row.name]
+        where = places(mine, row.clear)
         for name, _, slot, index, kind, width, length, drain, gate, source in mine:
             row.finger(where[slot, index], width, length, drain, gate, source, kind.endswith("_lvt"), name in INWARD)
 
-    left = min(nmos.extent[0], pmos.extent[0]) - MARGIN
-    right = max(nmos.extent[1], pmos.extent[1]) + MARGIN
-    for row in (nmos, pmos):
-        row.supplies(left, right, height[row.kind])
+    # supplies, with straps at both ends: vdd inside, vss outside
+    edge = max(max(-row.extent[0], row.extent[1]) for row in rows.values()) + MARGIN
+    for row in rows.values():
+        row.supplies(-edge - 1.2, edge + 1.2, height[row.name])
 
-    level = channel(drawing, nmos.pins + pmos.pins, bottom, left, right)
-    connect(drawing, nmos.pins, level, "n")
-    connect(drawing, pmos.pins, level, "p")
+    # tracks, lanes and pins
+    levels, shields = {}, []
+    for name, (low, high) in CHANNELS.items():
+        points = [(net, x) for net, x, _ in rows[low].pins + rows[high].pins]
+        points += [(net, x) for net, (x, start, end) in LANES.items() if name in (start, end)]
+        levels[name], found = tracks(drawing, name, points, bottoms[name], edge + 0.8)
+        shields += found
+        rise(drawing, rows[low].pins, levels[name])
+        drop(drawing, rows[high].pins, levels[name])
+    lanes(drawing, levels)
+
+    for supply, x in (("vdd", edge), ("vss", edge + 0.8)):
+        rails = [row.rail() for row in rows.values() if SUPPLY[row.kind] == supply]
+        stops = {"rail": rails, "shield": shields if supply == "vss" else []}
+        for side in (-1, 1):
+            strap(drawing, side * x, stops)
+        drawing.label("met1_label", supply, -edge, rails[0])
 
     layout.write(path)
     box = drawing.cell.dbbox()
