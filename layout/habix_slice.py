@@ -24,11 +24,11 @@ KIT     = "sky130_fd_pr__"
 ROWS = {
     # name  type  facing  clear
     "an":  ("n",  1,      0.0),
-    "ap":  ("p",  -1,     2.1),
+    "ap":  ("p",  -1,     2.4),
     "bp":  ("p",  1,      0.0),
-    "bn":  ("n",  -1,     2.8),
+    "bn":  ("n",  -1,     1.05),
     "cn":  ("n",  1,      0.0),
-    "cp":  ("p",  -1,     2.8),
+    "cp":  ("p",  -1,     1.05),
 }
 
 # Bottom row (pins on metal2) and top row (pins on metal4) of each channel.
@@ -49,56 +49,56 @@ CHANNELS = {
 # within FINGER.
 DEVICES = {
     # name          drain      gate    source     row   slots
-    # stage 1N, stage 1P discharge, stage 2N discharge
+    # stage 1N, stage 1P discharge
     "xcomp.xm2":    ("fn",      "inn",  "tn",      "an", (-1, 1)),
     "xcomp.xm1":    ("fp",      "inp",  "tn",      "an", (-2, 2)),
-    "xcomp.xm3":    ("tn",      "ck",   "vss",     "an", (-4, 4)),
-    "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "an", (-5,)),
-    "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "an", (5,)),
-    "xcomp.xm8":    ("rp",      "ckb",  "vss",     "an", (-6,)),
-    "xcomp.xm9":    ("rn",      "ckb",  "vss",     "an", (6,)),
-    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "an", (7,)),
+    "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "an", (-4,)),
+    "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "an", (4,)),
+    "xcomp.xm3":    ("tn",      "ck",   "vss",     "an", (-5, 5)),
+    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "an", (6,)),
 
-    # stage 1P, stage 1N precharge, stage 2N
+    # stage 1P
     "xcomp.xm12":   ("rn1",     "inn",  "tp",      "ap", (-1, 1)),
     "xcomp.xm11":   ("rp1",     "inp",  "tp",      "ap", (-2, 2)),
     "xcomp.xm13":   ("tp",      "ckb",  "vdd",     "ap", (-4, 4)),
-    "xcomp.xm4":    ("fp",      "ck",   "vdd",     "ap", (-5,)),
-    "xcomp.xm5":    ("fn",      "ck",   "vdd",     "ap", (5,)),
-    "xcomp.xm6":    ("rp",      "fp",   "vdd",     "ap", (-6,)),
-    "xcomp.xm7":    ("rn",      "fn",   "vdd",     "ap", (6,)),
-    "xcomp.xm39":   ("tn",      "ck",   "vdd",     "ap", (7,)),
+    "xcomp.xm39":   ("tn",      "ck",   "vdd",     "ap", (5,)),
 
-    # latch pMOS, precharge, buffers, stage 2P precharge, inverters
+    # stage 2N, latch pMOS and precharge, buffers, stage 2P precharge, inverters
     "xcomp.xm38":   ("sn",      "ck",   "sp",      "bp", (0,)),
-    "xcomp.xm26":   ("lp",      "ln",   "vdd",     "bp", (-1,)),
-    "xcomp.xm27":   ("ln",      "lp",   "vdd",     "bp", (1,)),
-    "xcomp.xm36":   ("lp",      "ck",   "vdd",     "bp", (-2,)),
-    "xcomp.xm37":   ("ln",      "ck",   "vdd",     "bp", (2,)),
-    "xcomp.xm51":   ("lpb",     "lp",   "vdd",     "bp", (-3,)),
-    "xcomp.xm53":   ("lnb",     "ln",   "vdd",     "bp", (3,)),
-    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "bp", (-4,)),
-    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "bp", (4,)),
-    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "bp", (-5,)),
-    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "bp", (5,)),
+    "xcomp.xm6":    ("rp",      "fp",   "vdd",     "bp", (-1,)),
+    "xcomp.xm7":    ("rn",      "fn",   "vdd",     "bp", (1,)),
+    "xcomp.xm4":    ("fp",      "ck",   "vdd",     "bp", (-2,)),
+    "xcomp.xm5":    ("fn",      "ck",   "vdd",     "bp", (2,)),
+    "xcomp.xm26":   ("lp",      "ln",   "vdd",     "bp", (-3,)),
+    "xcomp.xm27":   ("ln",      "lp",   "vdd",     "bp", (3,)),
+    "xcomp.xm36":   ("lp",      "ck",   "vdd",     "bp", (-4,)),
+    "xcomp.xm37":   ("ln",      "ck",   "vdd",     "bp", (4,)),
+    "xcomp.xm51":   ("lpb",     "lp",   "vdd",     "bp", (-5,)),
+    "xcomp.xm53":   ("lnb",     "ln",   "vdd",     "bp", (5,)),
+    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "bp", (-6,)),
+    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "bp", (6,)),
+    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "bp", (-7,)),
+    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "bp", (7,)),
 
-    # latch nMOS, tails, injection paths, buffers, stage 2P, inverters
-    "xcomp.xm24":   ("lp",      "ln",   "sp",      "bn", (-1,)),
-    "xcomp.xm25":   ("ln",      "lp",   "sn",      "bn", (1,)),
-    "xcomp.xm50":   ("lpb",     "lp",   "vss",     "bn", (-2,)),
-    "xcomp.xm52":   ("lnb",     "ln",   "vss",     "bn", (2,)),
-    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "bn", (-3,)),
-    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "bn", (3,)),
-    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "bn", (-4,)),
-    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "bn", (4,)),
-    "xcomp.xm33":   ("sp",      "rn",   "vss",     "bn", (-5,)),
-    "xcomp.xm28":   ("sn",      "rp",   "vss",     "bn", (5,)),
-    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "bn", (-6,)),
-    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "bn", (6,)),
-    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "bn", (-7,)),
-    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "bn", (7,)),
-    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "bn", (-8,)),
-    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "bn", (8,)),
+    # stage 2N discharge, latch nMOS and tails, buffers, injection paths, stage 2P, inverters
+    "xcomp.xm8":    ("rp",      "ckb",  "vss",     "bn", (-1,)),
+    "xcomp.xm9":    ("rn",      "ckb",  "vss",     "bn", (1,)),
+    "xcomp.xm33":   ("sp",      "rn",   "vss",     "bn", (-2,)),
+    "xcomp.xm28":   ("sn",      "rp",   "vss",     "bn", (2,)),
+    "xcomp.xm24":   ("lp",      "ln",   "sp",      "bn", (-3,)),
+    "xcomp.xm25":   ("ln",      "lp",   "sn",      "bn", (3,)),
+    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "bn", (-4,)),
+    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "bn", (4,)),
+    "xcomp.xm50":   ("lpb",     "lp",   "vss",     "bn", (-5,)),
+    "xcomp.xm52":   ("lnb",     "ln",   "vss",     "bn", (5,)),
+    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "bn", (-6,)),
+    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "bn", (6,)),
+    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "bn", (-7,)),
+    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "bn", (7,)),
+    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "bn", (-8,)),
+    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "bn", (8,)),
+    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "bn", (-9,)),
+    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "bn", (9,)),
 
     # output buffers, SR latch and output inverter; set side left, reset side right
     "xcomp.xm54":   ("outp",    "lpb",  "vss",     "cn", (-1,)),
@@ -135,8 +135,8 @@ DUMMIES = {
     # name        like          row   slots
     "nquad":   ("xcomp.xm1",  "an", (-3, 3)),
     "pquad":   ("xcomp.xm11", "ap", (-3, 3)),
-    "ntail":   ("xcomp.xm48", "an", (-7,)),
-    "ptail":   ("xcomp.xm39", "ap", (-7,)),
+    "ntail":   ("xcomp.xm48", "an", (-6,)),
+    "ptail":   ("xcomp.xm39", "ap", (-5,)),
 }
 
 # ------------------------------------------------------------------------------
@@ -147,25 +147,28 @@ DUMMIES = {
 # takes two tracks between vss shields, so each net sees its partner on one side
 # and a shield on the other, and no third net sees one side only.
 TRACKS = {
-    "a": ["tn", "ckb", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "rp1", "rn1",
-          "vss", "rp rn", "ck", "tp"],
-    "b": ["ck", "lpb lnb", "fp1b fn1b", "vss", "lp", "ln", "vss", "fp1", "fn1", "vss",
-          "rp", "rn", "vss", "rp1 rn1", "sp sn", "jp jn"],
+    "a": ["tn", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "rp1", "rn1", "vss", "ck", "ckb", "tp"],
+    "b": ["ck", "ckb", "fp fn", "rp1 rn1", "vss", "rp", "rn", "vss", "lp", "ln", "vss", "fp1", "fn1",
+          "vss", "sp sn", "fp1b fn1b", "lpb lnb", "jp jn"],
     "c": ["lpb lnb", "outp outn", "set_x reset_x", "vss", "q", "qb", "vss", "out dummy"],
 }
 
-# Nets that pass from one channel to the next on metal4 at a fixed x, through
-# the rows' cleared centres.
-LANES = {
+# Nets that pass from one channel to the next on metal4 at a fixed x. A lane
+# must miss the metal4 drops of the top rows it passes, so those rows keep their
+# centre clear, and it ends on the lowest tracks of the channel it enters. The
+# clock nets have one lane on the axis or two in mirror image.
+LANES = [
     # net    x      from  to
-    "ck":   (0.0,  "a",  "b"),
-    "rp1":  (-0.7, "a",  "b"),
-    "rn1":  (0.7,  "a",  "b"),
-    "rp":   (-1.4, "a",  "b"),
-    "rn":   (1.4,  "a",  "b"),
-    "lpb":  (-2.1, "b",  "c"),
-    "lnb":  (2.1,  "b",  "c"),
-}
+    ("ck",   0.0,  "a",  "b"),
+    ("fp",   -0.7, "a",  "b"),
+    ("fn",   0.7,  "a",  "b"),
+    ("rp1",  -1.4, "a",  "b"),
+    ("rn1",  1.4,  "a",  "b"),
+    ("ckb",  -2.1, "a",  "b"),
+    ("ckb",  2.1,  "a",  "b"),
+    ("lpb",  -0.7, "b",  "c"),
+    ("lnb",  0.7,  "b",  "c"),
+]
 
 # Each pair's tracks are drawn as mirror images over the hull of both nets' pins,
 # and the shared nets' tracks are made symmetric about the axis.
@@ -508,6 +511,10 @@ def tracks(drawing, name, points, bottom, shield):
             if net not in reach:
                 sys.exit(f"channel {name}: {net} has no pin there")
             low, high = reach[net]
+            if high - low < 0.2:
+                # met3 minimum area
+                middle = (low + high) / 2
+                low, high = middle - 0.1, middle + 0.1
             for other_low, other_high in taken:
                 if low < other_high + 0.7 and other_low < high + 0.7:
                     sys.exit(f"channel {name}, track {index}: {net} overlaps another net")
@@ -545,7 +552,7 @@ def drop(drawing, pins, level):
 
 
 def lanes(drawing, levels):
-    for net, (x, start, end) in LANES.items():
+    for net, x, start, end in LANES:
         low, high = levels[start][net], levels[end][net]
         drawing.box("met4", x - 0.17, low - 0.17, x + 0.17, high + 0.17)
         drawing.square("via3", x, low, 0.2)
@@ -609,7 +616,7 @@ def main(path):
     levels, shields = {}, []
     for name, (low, high) in CHANNELS.items():
         points = [(net, x) for net, x, _ in rows[low].pins + rows[high].pins]
-        points += [(net, x) for net, (x, start, end) in LANES.items() if name in (start, end)]
+        points += [(net, x) for net, x, start, end in LANES if name in (start, end)]
         levels[name], found = tracks(drawing, name, points, bottoms[name], edge + 0.8)
         shields += found
         rise(drawing, rows[low].pins, levels[name])

@@ -57,19 +57,29 @@ def totals(found):
 
 
 def table(found, pairs=PAIRS):
-    """Rows (P, N, third net, C to P, C to N) for every third net that either
-    side couples to, plus a row per pair for the total."""
+    """Rows (P, N, third, C to P, C to N). A third net that belongs to another
+    pair is compared as its mirror image: P's coupling to that pair's P side
+    beside N's coupling to its N side, and likewise across."""
     total = totals(found)
+    partner = {}
+    for positive, negative in pairs:
+        partner[positive], partner[negative] = negative, positive
     rows = []
     for positive, negative in pairs:
         rows.append((positive, negative, "total", total.get(positive, 0.0), total.get(negative, 0.0)))
-        rows.append((positive, negative, "partner", coupling(found, positive, negative), coupling(found, positive, negative)))
+        rows.append((positive, negative, "partner", coupling(found, positive, negative), coupling(found, negative, positive)))
         thirds = set()
         for first, second in found:
             if {first, second} & {positive, negative}:
                 thirds |= {first, second}
         for third in sorted(thirds - {positive, negative}):
-            rows.append((positive, negative, third, coupling(found, positive, third), coupling(found, negative, third)))
+            mirror = partner.get(third, third)
+            if third in partner and (third, mirror) not in pairs:
+                continue
+            label = third if mirror == third else f"{third}|{mirror}"
+            rows.append((positive, negative, label, coupling(found, positive, third), coupling(found, negative, mirror)))
+            if mirror != third:
+                rows.append((positive, negative, f"{mirror}|{third}", coupling(found, positive, mirror), coupling(found, negative, third)))
     return rows
 
 
