@@ -24,18 +24,21 @@ KIT     = "sky130_fd_pr__"
 ROWS = {
     # name  type  facing  clear
     "an":  ("n",  1,      0.0),
-    "ap":  ("p",  -1,     2.4),
+    "ap":  ("p",  -1,     0.0),
     "bp":  ("p",  1,      0.0),
     "bn":  ("n",  -1,     1.05),
     "cn":  ("n",  1,      0.0),
     "cp":  ("p",  -1,     1.05),
 }
 
-# Bottom row (pins on metal2) and top row (pins on metal4) of each channel.
+# Bottom and top row of each channel, and the row whose pins reach the tracks
+# on metal4; the other row's pins use metal2. Lanes leave channel A upward, so
+# its top row keeps to metal2 and they cross it freely.
 CHANNELS = {
-    "a": ("an", "ap"),
-    "b": ("bp", "bn"),
-    "c": ("cn", "cp"),
+    # name  bottom  top   metal4
+    "a":   ("an",   "ap", "an"),
+    "b":   ("bp",   "bn", "bn"),
+    "c":   ("cn",   "cp", "cp"),
 }
 
 # ------------------------------------------------------------------------------
@@ -49,13 +52,11 @@ CHANNELS = {
 # within FINGER.
 DEVICES = {
     # name          drain      gate    source     row   slots
-    # stage 1N, stage 1P discharge
+    # stage 1N
     "xcomp.xm2":    ("fn",      "inn",  "tn",      "an", (-1, 1)),
     "xcomp.xm1":    ("fp",      "inp",  "tn",      "an", (-2, 2)),
-    "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "an", (-4,)),
-    "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "an", (4,)),
-    "xcomp.xm3":    ("tn",      "ck",   "vss",     "an", (-5, 5)),
-    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "an", (6,)),
+    "xcomp.xm3":    ("tn",      "ck",   "vss",     "an", (-4, 4)),
+    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "an", (5,)),
 
     # stage 1P
     "xcomp.xm12":   ("rn1",     "inn",  "tp",      "ap", (-1, 1)),
@@ -75,30 +76,33 @@ DEVICES = {
     "xcomp.xm37":   ("ln",      "ck",   "vdd",     "bp", (4,)),
     "xcomp.xm51":   ("lpb",     "lp",   "vdd",     "bp", (-5,)),
     "xcomp.xm53":   ("lnb",     "ln",   "vdd",     "bp", (5,)),
-    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "bp", (-6,)),
-    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "bp", (6,)),
-    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "bp", (-7,)),
-    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "bp", (7,)),
+    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "bp", (-6,)),
+    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "bp", (6,)),
+    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "bp", (-7,)),
+    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "bp", (7,)),
 
-    # stage 2N discharge, latch nMOS and tails, buffers, injection paths, stage 2P, inverters
+    # stage 2N and 1P discharge, latch nMOS and tails, injection paths, stage 2P,
+    # inverters, buffers
     "xcomp.xm8":    ("rp",      "ckb",  "vss",     "bn", (-1,)),
     "xcomp.xm9":    ("rn",      "ckb",  "vss",     "bn", (1,)),
     "xcomp.xm33":   ("sp",      "rn",   "vss",     "bn", (-2,)),
     "xcomp.xm28":   ("sn",      "rp",   "vss",     "bn", (2,)),
     "xcomp.xm24":   ("lp",      "ln",   "sp",      "bn", (-3,)),
     "xcomp.xm25":   ("ln",      "lp",   "sn",      "bn", (3,)),
-    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "bn", (-4,)),
-    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "bn", (4,)),
+    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "bn", (-4,)),
+    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "bn", (4,)),
     "xcomp.xm50":   ("lpb",     "lp",   "vss",     "bn", (-5,)),
     "xcomp.xm52":   ("lnb",     "ln",   "vss",     "bn", (5,)),
-    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "bn", (-6,)),
-    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "bn", (6,)),
-    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "bn", (-7,)),
-    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "bn", (7,)),
-    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "bn", (-8,)),
-    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "bn", (8,)),
-    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "bn", (-9,)),
-    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "bn", (9,)),
+    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "bn", (-6,)),
+    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "bn", (6,)),
+    "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "bn", (-7,)),
+    "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "bn", (7,)),
+    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "bn", (-8,)),
+    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "bn", (8,)),
+    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "bn", (-9,)),
+    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "bn", (9,)),
+    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "bn", (-10,)),
+    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "bn", (10,)),
 
     # output buffers, SR latch and output inverter; set side left, reset side right
     "xcomp.xm54":   ("outp",    "lpb",  "vss",     "cn", (-1,)),
@@ -135,7 +139,7 @@ DUMMIES = {
     # name        like          row   slots
     "nquad":   ("xcomp.xm1",  "an", (-3, 3)),
     "pquad":   ("xcomp.xm11", "ap", (-3, 3)),
-    "ntail":   ("xcomp.xm48", "an", (-6,)),
+    "ntail":   ("xcomp.xm48", "an", (-5,)),
     "ptail":   ("xcomp.xm39", "ap", (-5,)),
 }
 
@@ -149,25 +153,31 @@ DUMMIES = {
 TRACKS = {
     "a": ["tn", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "rp1", "rn1", "vss", "ck", "ckb", "tp"],
     "b": ["ck", "ckb", "fp fn", "rp1 rn1", "vss", "rp", "rn", "vss", "lp", "ln", "vss", "fp1", "fn1",
-          "vss", "sp sn", "fp1b fn1b", "lpb lnb", "jp jn"],
+          "vss", "sp sn", "fp1b fn1b", "jp jn", "lpb lnb"],
     "c": ["lpb lnb", "outp outn", "set_x reset_x", "vss", "q", "qb", "vss", "out dummy"],
 }
 
-# Nets that pass from one channel to the next on metal4 at a fixed x. A lane
-# must miss the metal4 drops of the top rows it passes, so those rows keep their
-# centre clear, and it ends on the lowest tracks of the channel it enters. The
-# clock nets have one lane on the axis or two in mirror image.
+# Nets that pass from one channel to the next on metal4 at a fixed x. From
+# channel A they rise over the nMOS quad's dummies, where row A-n has no pins,
+# and end on the lowest tracks of channel B, below every drop of row B-n. The
+# latch outputs rise through the cleared centre of row B-n and end on the lowest
+# track of channel C.
 LANES = [
     # net    x      from  to
-    ("ck",   0.0,  "a",  "b"),
-    ("fp",   -0.7, "a",  "b"),
-    ("fn",   0.7,  "a",  "b"),
-    ("rp1",  -1.4, "a",  "b"),
-    ("rn1",  1.4,  "a",  "b"),
-    ("ckb",  -2.1, "a",  "b"),
-    ("ckb",  2.1,  "a",  "b"),
-    ("lpb",  -0.7, "b",  "c"),
-    ("lnb",  0.7,  "b",  "c"),
+    ("fp",   -4.55, "a",  "b"),
+    ("fn",   4.55,  "a",  "b"),
+    ("rp1",  -6.65, "a",  "b"),
+    ("rn1",  6.65,  "a",  "b"),
+    ("lpb",  -0.7,  "b",  "c"),
+    ("lnb",  0.7,   "b",  "c"),
+]
+
+# The clock nets rise in mirror image just inside the vdd straps, clear of the
+# signal lanes. Values are the distance in from the straps.
+OUTER = [
+    # net    inset  from  to
+    ("ck",   0.7,   "a",  "b"),
+    ("ckb",  1.4,   "a",  "b"),
 ]
 
 # Each pair's tracks are drawn as mirror images over the hull of both nets' pins,
@@ -533,7 +543,7 @@ def tracks(drawing, name, points, bottom, shield):
 
 
 def rise(drawing, pins, level):
-    """Pins of a channel's bottom row, up on metal2."""
+    """Pins to their tracks on metal2."""
     for net, x, y in pins:
         drawing.box("met2", x - 0.1, y, x + 0.1, level[net])
         drawing.square("via2", x, level[net], 0.2)
@@ -541,13 +551,13 @@ def rise(drawing, pins, level):
 
 
 def drop(drawing, pins, level):
-    """Pins of a channel's top row, down on metal4."""
+    """Pins to their tracks on metal4."""
     for net, x, y in pins:
         track = level[net]
         drawing.square("via2", x, y, 0.2)
         drawing.square("met3", x, y, 0.38, 0.7)
         drawing.square("via3", x, y, 0.2)
-        drawing.box("met4", x - 0.17, track - 0.17, x + 0.17, y + 0.17)
+        drawing.box("met4", x - 0.17, min(track, y) - 0.17, x + 0.17, max(track, y) + 0.17)
         drawing.square("via3", x, track, 0.2)
 
 
@@ -592,7 +602,7 @@ def main(path):
 
     # rows and channels from the bottom up
     rows, bottoms, base = {}, {}, 0.0
-    for name, (low, high) in CHANNELS.items():
+    for name, (low, high, _) in CHANNELS.items():
         if rows:
             base = rows[previous].base + SHARED
         rows[low] = Row(drawing, low, base)
@@ -613,14 +623,16 @@ def main(path):
         row.supplies(-edge - 1.2, edge + 1.2, height[row.name])
 
     # tracks, lanes and pins
+    global LANES
+    LANES = LANES + [(net, side * (edge - inset), start, end) for net, inset, start, end in OUTER for side in (-1, 1)]
     levels, shields = {}, []
-    for name, (low, high) in CHANNELS.items():
+    for name, (low, high, upper) in CHANNELS.items():
         points = [(net, x) for net, x, _ in rows[low].pins + rows[high].pins]
         points += [(net, x) for net, x, start, end in LANES if name in (start, end)]
         levels[name], found = tracks(drawing, name, points, bottoms[name], edge + 0.8)
         shields += found
-        rise(drawing, rows[low].pins, levels[name])
-        drop(drawing, rows[high].pins, levels[name])
+        for row in (low, high):
+            (drop if row == upper else rise)(drawing, rows[row].pins, levels[name])
     lanes(drawing, levels)
 
     for supply, x in (("vdd", edge), ("vss", edge + 0.8)):
