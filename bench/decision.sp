@@ -21,9 +21,11 @@ vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
 rclk   clk_s  clk    50
 xclk   vdd 0 clk ck ckb habix_clkgen
 
-* the four slices that this testbench leaves out, with their wiring
-cck    ck     0      70f
-cckb   ckb    0      70f
+* The four slices that this testbench leaves out, as drawn: 17.5 fF of gate
+* load on each clock and the extracted slice's wiring, 20.6 fF on CK and 22.9 fF
+* on CKB. The value holds for schematic and extracted runs alike.
+cck    ck     0      152f
+cckb   ckb    0      161f
 
 * ------------------------------------------------------------------------------
 * Slices

@@ -17,28 +17,26 @@ KIT     = "sky130_fd_pr__"
 # Rows and channels
 # ------------------------------------------------------------------------------
 # Three blocks, stacked, each an nMOS and a pMOS row that face each other across
-# a short channel of metal3 tracks: the preamplifiers and stage 2N (A), stage 2P,
-# the latch and the injection paths (B), and the output buffers, SR latch and
-# output inverter (C). Rows A-p and B-p share the vdd rail and one well, rows B-n
-# and C-n the vss rail.
+# a short channel of metal3 tracks: the input pairs and their tails (A), stage
+# 2N, stage 2P, the latch and the injection paths (B), and the output buffers,
+# SR latch and output inverter (C). Rows A-p and B-p share the vdd rail and one
+# well, rows B-n and C-n the vss rail. Clear is the half width about the axis
+# that a row keeps free of pins for the lanes.
 ROWS = {
     # name  type  facing  clear
     "an":  ("n",  1,      0.0),
-    "ap":  ("p",  -1,     0.0),
+    "ap":  ("p",  -1,     2.4),
     "bp":  ("p",  1,      0.0),
     "bn":  ("n",  -1,     1.05),
     "cn":  ("n",  1,      0.0),
     "cp":  ("p",  -1,     1.05),
 }
 
-# Bottom and top row of each channel, and the row whose pins reach the tracks
-# on metal4; the other row's pins use metal2. Lanes leave channel A upward, so
-# its top row keeps to metal2 and they cross it freely.
+# Bottom row (pins on metal2) and top row (pins on metal4) of each channel.
 CHANNELS = {
-    # name  bottom  top   metal4
-    "a":   ("an",   "ap", "an"),
-    "b":   ("bp",   "bn", "bn"),
-    "c":   ("cn",   "cp", "cp"),
+    "a": ("an", "ap"),
+    "b": ("bp", "bn"),
+    "c": ("cn", "cp"),
 }
 
 # ------------------------------------------------------------------------------
@@ -52,11 +50,13 @@ CHANNELS = {
 # within FINGER.
 DEVICES = {
     # name          drain      gate    source     row   slots
-    # stage 1N
+    # stage 1N, stage 1P discharge
     "xcomp.xm2":    ("fn",      "inn",  "tn",      "an", (-1, 1)),
     "xcomp.xm1":    ("fp",      "inp",  "tn",      "an", (-2, 2)),
-    "xcomp.xm3":    ("tn",      "ck",   "vss",     "an", (-4, 4)),
-    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "an", (5,)),
+    "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "an", (-4,)),
+    "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "an", (4,)),
+    "xcomp.xm3":    ("tn",      "ck",   "vss",     "an", (-5, 5)),
+    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "an", (6,)),
 
     # stage 1P
     "xcomp.xm12":   ("rn1",     "inn",  "tp",      "ap", (-1, 1)),
@@ -76,33 +76,30 @@ DEVICES = {
     "xcomp.xm37":   ("ln",      "ck",   "vdd",     "bp", (4,)),
     "xcomp.xm51":   ("lpb",     "lp",   "vdd",     "bp", (-5,)),
     "xcomp.xm53":   ("lnb",     "ln",   "vdd",     "bp", (5,)),
-    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "bp", (-6,)),
-    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "bp", (6,)),
-    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "bp", (-7,)),
-    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "bp", (7,)),
+    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "bp", (-6,)),
+    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "bp", (6,)),
+    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "bp", (-7,)),
+    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "bp", (7,)),
 
-    # stage 2N and 1P discharge, latch nMOS and tails, injection paths, stage 2P,
-    # inverters, buffers
+    # stage 2N discharge, latch nMOS and tails, buffers, injection paths, stage 2P, inverters
     "xcomp.xm8":    ("rp",      "ckb",  "vss",     "bn", (-1,)),
     "xcomp.xm9":    ("rn",      "ckb",  "vss",     "bn", (1,)),
     "xcomp.xm33":   ("sp",      "rn",   "vss",     "bn", (-2,)),
     "xcomp.xm28":   ("sn",      "rp",   "vss",     "bn", (2,)),
     "xcomp.xm24":   ("lp",      "ln",   "sp",      "bn", (-3,)),
     "xcomp.xm25":   ("ln",      "lp",   "sn",      "bn", (3,)),
-    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "bn", (-4,)),
-    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "bn", (4,)),
+    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "bn", (-4,)),
+    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "bn", (4,)),
     "xcomp.xm50":   ("lpb",     "lp",   "vss",     "bn", (-5,)),
     "xcomp.xm52":   ("lnb",     "ln",   "vss",     "bn", (5,)),
-    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "bn", (-6,)),
-    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "bn", (6,)),
-    "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "bn", (-7,)),
-    "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "bn", (7,)),
-    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "bn", (-8,)),
-    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "bn", (8,)),
-    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "bn", (-9,)),
-    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "bn", (9,)),
-    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "bn", (-10,)),
-    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "bn", (10,)),
+    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "bn", (-6,)),
+    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "bn", (6,)),
+    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "bn", (-7,)),
+    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "bn", (7,)),
+    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "bn", (-8,)),
+    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "bn", (8,)),
+    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "bn", (-9,)),
+    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "bn", (9,)),
 
     # output buffers, SR latch and output inverter; set side left, reset side right
     "xcomp.xm54":   ("outp",    "lpb",  "vss",     "cn", (-1,)),
@@ -139,7 +136,7 @@ DUMMIES = {
     # name        like          row   slots
     "nquad":   ("xcomp.xm1",  "an", (-3, 3)),
     "pquad":   ("xcomp.xm11", "ap", (-3, 3)),
-    "ntail":   ("xcomp.xm48", "an", (-5,)),
+    "ntail":   ("xcomp.xm48", "an", (-6,)),
     "ptail":   ("xcomp.xm39", "ap", (-5,)),
 }
 
@@ -153,31 +150,25 @@ DUMMIES = {
 TRACKS = {
     "a": ["tn", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "rp1", "rn1", "vss", "ck", "ckb", "tp"],
     "b": ["ck", "ckb", "fp fn", "rp1 rn1", "vss", "rp", "rn", "vss", "lp", "ln", "vss", "fp1", "fn1",
-          "vss", "sp sn", "fp1b fn1b", "jp jn", "lpb lnb"],
+          "vss", "sp sn", "fp1b fn1b", "lpb lnb", "jp jn"],
     "c": ["lpb lnb", "outp outn", "set_x reset_x", "vss", "q", "qb", "vss", "out dummy"],
 }
 
-# Nets that pass from one channel to the next on metal4 at a fixed x. From
-# channel A they rise over the nMOS quad's dummies, where row A-n has no pins,
-# and end on the lowest tracks of channel B, below every drop of row B-n. The
-# latch outputs rise through the cleared centre of row B-n and end on the lowest
-# track of channel C.
+# Nets that pass from one channel to the next on metal4 at a fixed x. A lane
+# must miss the metal4 drops of the top rows it passes, so those rows keep their
+# centre clear, and it ends on the lowest tracks of the channel it enters. The
+# clock nets have one lane on the axis or two in mirror image.
 LANES = [
     # net    x      from  to
-    ("fp",   -4.55, "a",  "b"),
-    ("fn",   4.55,  "a",  "b"),
-    ("rp1",  -6.65, "a",  "b"),
-    ("rn1",  6.65,  "a",  "b"),
-    ("lpb",  -0.7,  "b",  "c"),
-    ("lnb",  0.7,   "b",  "c"),
-]
-
-# The clock nets rise in mirror image just inside the vdd straps, clear of the
-# signal lanes. Values are the distance in from the straps.
-OUTER = [
-    # net    inset  from  to
-    ("ck",   0.7,   "a",  "b"),
-    ("ckb",  1.4,   "a",  "b"),
+    ("ck",   0.0,  "a",  "b"),
+    ("fp",   -0.7, "a",  "b"),
+    ("fn",   0.7,  "a",  "b"),
+    ("rp1",  -1.4, "a",  "b"),
+    ("rn1",  1.4,  "a",  "b"),
+    ("ckb",  -2.1, "a",  "b"),
+    ("ckb",  2.1,  "a",  "b"),
+    ("lpb",  -0.7, "b",  "c"),
+    ("lnb",  0.7,  "b",  "c"),
 ]
 
 # Each pair's tracks are drawn as mirror images over the hull of both nets' pins,
@@ -191,6 +182,7 @@ SYMMETRIC = ["tn", "tp", "ck", "ckb"]
 
 PORTS = ["vdd", "vss", "inp", "inn", "ck", "ckb", "out"]
 SUPPLY = {"n": "vss", "p": "vdd"}
+
 # ------------------------------------------------------------------------------
 # Layers and rules (um)
 # ------------------------------------------------------------------------------
@@ -209,8 +201,8 @@ TAP_Y     = -1.2    # supply tap centre, below the diffusion
 RAIL      = (-1.6, -0.8)
 TRACK_GAP = 1.0     # from the highest via pad of a row to the first track
 SHARED    = 2.4     # base to base of two rows back to back on one rail
-TRACK     = 0.8     # metal3 track pitch
-WIDE      = 0.4     # metal3 track width
+TRACK     = 0.7     # metal3 track pitch
+WIDE      = 0.34    # metal3 track width
 MARGIN    = 0.8     # outermost pins to the vdd straps; the vss straps sit 0.8 further out
 FINGER    = 2.0     # widest finger; a wider slot is split into more fingers
 NARROWEST = 0.42    # narrowest finger the kit models
@@ -543,7 +535,7 @@ def tracks(drawing, name, points, bottom, shield):
 
 
 def rise(drawing, pins, level):
-    """Pins to their tracks on metal2."""
+    """Pins of a channel's bottom row, up on metal2."""
     for net, x, y in pins:
         drawing.box("met2", x - 0.1, y, x + 0.1, level[net])
         drawing.square("via2", x, level[net], 0.2)
@@ -551,17 +543,18 @@ def rise(drawing, pins, level):
 
 
 def drop(drawing, pins, level):
-    """Pins to their tracks on metal4."""
+    """Pins of a channel's top row, down on metal4."""
     for net, x, y in pins:
         track = level[net]
         drawing.square("via2", x, y, 0.2)
         drawing.square("met3", x, y, 0.38, 0.7)
         drawing.square("via3", x, y, 0.2)
-        drawing.box("met4", x - 0.17, min(track, y) - 0.17, x + 0.17, max(track, y) + 0.17)
+        drawing.box("met4", x - 0.17, track - 0.17, x + 0.17, y + 0.17)
         drawing.square("via3", x, track, 0.2)
 
 
-def lanes(drawing, levels):
+def climb(drawing, levels):
+    """Lanes on metal4 from a track in one channel to its track in the next."""
     for net, x, start, end in LANES:
         low, high = levels[start][net], levels[end][net]
         drawing.box("met4", x - 0.17, low - 0.17, x + 0.17, high + 0.17)
@@ -602,7 +595,7 @@ def main(path):
 
     # rows and channels from the bottom up
     rows, bottoms, base = {}, {}, 0.0
-    for name, (low, high, _) in CHANNELS.items():
+    for name, (low, high) in CHANNELS.items():
         if rows:
             base = rows[previous].base + SHARED
         rows[low] = Row(drawing, low, base)
@@ -623,17 +616,15 @@ def main(path):
         row.supplies(-edge - 1.2, edge + 1.2, height[row.name])
 
     # tracks, lanes and pins
-    global LANES
-    LANES = LANES + [(net, side * (edge - inset), start, end) for net, inset, start, end in OUTER for side in (-1, 1)]
     levels, shields = {}, []
-    for name, (low, high, upper) in CHANNELS.items():
+    for name, (low, high) in CHANNELS.items():
         points = [(net, x) for net, x, _ in rows[low].pins + rows[high].pins]
         points += [(net, x) for net, x, start, end in LANES if name in (start, end)]
         levels[name], found = tracks(drawing, name, points, bottoms[name], edge + 0.8)
         shields += found
-        for row in (low, high):
-            (drop if row == upper else rise)(drawing, rows[row].pins, levels[name])
-    lanes(drawing, levels)
+        rise(drawing, rows[low].pins, levels[name])
+        drop(drawing, rows[high].pins, levels[name])
+    climb(drawing, levels)
 
     for supply, x in (("vdd", edge), ("vss", edge + 0.8)):
         rails = [row.rail() for row in rows.values() if SUPPLY[row.kind] == supply]

@@ -71,9 +71,9 @@ def test_missing_length_refused(tmp_path):
 # ------------------------------------------------------------------------------
 
 TABLE = {
-    "xinner.xm1": ("y",   "a",   "vss", "n", (-1, 1)),
-    "xinner.xm2": ("y",   "a",   "vdd", "p", (1,)),
-    "xm3":        ("y",   "mid", "vss", "n", (2,)),
+    "xinner.xm1": ("y",   "a",   "vss", "an", (-1, 1)),
+    "xinner.xm2": ("y",   "a",   "vdd", "ap", (1,)),
+    "xm3":        ("y",   "mid", "vss", "bn", (2,)),
 }
 
 
@@ -96,7 +96,7 @@ def test_missing_device_fails(tmp_path, monkeypatch, drop):
 
 
 def test_wrong_row_fails(tmp_path, monkeypatch):
-    table = dict(TABLE, xm3=("y", "mid", "vdd", "p", (2,)))
+    table = dict(TABLE, xm3=("y", "mid", "vdd", "bp", (2,)))
     monkeypatch.setattr(layout, "DEVICES", table)
     with pytest.raises(SystemExit, match="xm3"):
         layout.check_table(layout.netlist_devices(write(tmp_path), "top"))
@@ -122,3 +122,14 @@ def test_places_mirror():
     where = layout.places(row)
     assert where[-1, 0] == -where[1, 0] and where[-1, 1] == -where[1, 1]
     assert 0 < where[1, 0] < where[1, 1] < -where[-2, 0] < where[3, 0]
+
+
+def test_places_axis_and_clear():
+    row = [
+        ("a", "n", slot, 0, "nfet_01v8", 1.0, 0.15, "d", "g", "s")
+        for slot in (0, -1, 1)
+    ]
+    where = layout.places(row)
+    assert where[0, 0] == 0 and where[1, 0] == pytest.approx(2.1) and where[-1, 0] == -where[1, 0]
+    cleared = layout.places(row[1:], clear=1.0)
+    assert cleared[1, 0] == pytest.approx(2.05) and cleared[-1, 0] == -cleared[1, 0]
