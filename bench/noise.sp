@@ -153,9 +153,9 @@ let worst = 0
 let decided = 0
 
 save v(vdd) v(ck) v(xt1.fp) v(xt1.rp) v(xt1.rp1) v(xt1.fp1) v(xt4.fp) v(xt4.rp) v(xt4.rp1) v(xt4.fp1) v(xt7.fp) v(xt7.rp) v(xt7.rp1) v(xt7.fp1)
-+ @m.xt1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt1.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt1.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xt1.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xt4.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt4.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt4.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xt4.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xt7.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt7.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt7.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xt7.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xt1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt1.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt1.xm11.msky130_fd_pr__pfet_01v8[id] @m.xt1.xm12.msky130_fd_pr__pfet_01v8[id]
++ @m.xt4.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt4.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt4.xm11.msky130_fd_pr__pfet_01v8[id] @m.xt4.xm12.msky130_fd_pr__pfet_01v8[id]
++ @m.xt7.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt7.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt7.xm11.msky130_fd_pr__pfet_01v8[id] @m.xt7.xm12.msky130_fd_pr__pfet_01v8[id]
 tran 5p 9n
 set timing = $curplot
 
@@ -195,7 +195,7 @@ foreach tap 1 4 7
   let imeanp = 0
   if okp
     meas tran rpp find v(xt{$tap}.rp1) at=$&tripp
-    let ipair = @m.xt{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xt{$tap}.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
+    let ipair = @m.xt{$tap}.xm11.msky130_fd_pr__pfet_01v8[id] + @m.xt{$tap}.xm12.msky130_fd_pr__pfet_01v8[id]
     meas tran ipairp avg ipair from=$&tck to=$&tripp
     let swingp = rpp
     let tintp = tripp - tck
@@ -226,12 +226,12 @@ foreach tap 1 4 7
   delete all
   save v(temp_c) lfp{$tap}#branch lfn{$tap}#branch lrp1{$tap}#branch lrn1{$tap}#branch
   + @m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-  + @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8[gm] @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8[id]
   op
   let iheldn = abs(lfp{$tap}#branch) + abs(lfn{$tap}#branch)
   let iheldp = abs(lrp1{$tap}#branch) + abs(lrn1{$tap}#branch)
   let gmidn = abs(@m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] / @m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-  let gmidp = abs(@m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[id])
+  let gmidp = abs(@m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8[gm] / @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8[id])
   let kt = 1.380649e-23 * (v(temp_c) + 273.15)
   set held = "$&iheldn $&iheldp $&gmidn $&gmidp $&kt"
   setplot const

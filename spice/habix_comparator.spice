@@ -37,11 +37,12 @@ xm9   rn   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as
 * ------------------------------------------------------------------------------
 * Stage 1P: pMOS preamplifier, RP1 and RN1 rise
 * ------------------------------------------------------------------------------
-* width equal to the nMOS pair, so the rising drains return the overlap charge of the falling ones
-* L of 2 um for 4.8 um2 a device, a first cut; it grows until tap 1, where this
-* pair decides, meets its offset limit
-xm11  rp1  inp  tp   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2    ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm12  rn1  inn  tp   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2    ad=0.696 as=0.696 pd=5.38 ps=5.38
+* Regular threshold at L 0.15, which matches about three times better than lvt
+* for its area, so a third of the lvt pair's 4.8 um2 keeps the same sigma and
+* holds a fifth of its channel charge on VIN (0.68 V threshold at tt, 0.90 V at
+* ss and -40 C, still 0.1 V under the gate drive at tap 1 and 1.62 V).
+xm11  rp1  inp  tp   vdd  sky130_fd_pr__pfet_01v8     w=9.4  l=0.15 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xm12  rn1  inn  tp   vdd  sky130_fd_pr__pfet_01v8     w=9.4  l=0.15 ad=2.726 as=2.726 pd=19.38 ps=19.38
 * tail well above the pair's current, as in stage 1N
 xm13  tp   ckb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 * Discharge in reset. Their release sets where RP1 and RN1 start, so they are
@@ -89,13 +90,15 @@ xm33  sp   rn   vss  vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=
 xm34  sn   fn1b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm35  sp   fp1b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* precharge high, so the SR latch holds through reset; narrow to load CK lightly
-xm36  lp   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm37  ln   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Precharge high, so the SR latch holds through reset. At 0.5 um the drawn
+* slice kept 4 mV of the last decision on LP and LN at ss_cold.
+xm36  lp   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm37  ln   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Tail equaliser, minimum size. SP and SN float in reset and would otherwise
-* keep 0.6 mV of the last decision.
-xm38  sp   ck   sn   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Tail equaliser. SP and SN float in reset near 0.95 V, where a regular pMOS
+* is off at ss_cold, and the drawn slice then kept 24 mV of the last decision
+* between them. The lvt device still conducts there.
+xm38  sp   ck   sn   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Output buffers
