@@ -37,12 +37,13 @@ xm9   rn   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as
 * ------------------------------------------------------------------------------
 * Stage 1P: pMOS preamplifier, RP1 and RN1 rise
 * ------------------------------------------------------------------------------
-* Regular threshold at L 0.15, which matches about three times better than lvt
-* for its area, so a third of the lvt pair's 4.8 um2 keeps the same sigma and
-* holds a fifth of its channel charge on VIN (0.68 V threshold at tt, 0.90 V at
-* ss and -40 C, still 0.1 V under the gate drive at tap 1 and 1.62 V).
-xm11  rp1  inp  tp   vdd  sky130_fd_pr__pfet_01v8     w=9.4  l=0.15 ad=2.726 as=2.726 pd=19.38 ps=19.38
-xm12  rn1  inn  tp   vdd  sky130_fd_pr__pfet_01v8     w=9.4  l=0.15 ad=2.726 as=2.726 pd=19.38 ps=19.38
+* Regular threshold at L 0.15. It matches about three times better than lvt
+* for its area, so 2.1 um2 gives 5.7 mV of pair sigma from the kit's
+* coefficient, and with its higher threshold (0.68 V at tt, 0.90 V at ss and
+* -40 C) it holds under a third of the lvt pair's channel charge on VIN. The
+* lvt pair's charge broke the ramp at ff_hot.
+xm11  rp1  inp  tp   vdd  sky130_fd_pr__pfet_01v8     w=14   l=0.15 ad=4.06  as=4.06  pd=28.58 ps=28.58
+xm12  rn1  inn  tp   vdd  sky130_fd_pr__pfet_01v8     w=14   l=0.15 ad=4.06  as=4.06  pd=28.58 ps=28.58
 * tail well above the pair's current, as in stage 1N
 xm13  tp   ckb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 * Discharge in reset. Their release sets where RP1 and RN1 start, so they are
