@@ -103,13 +103,16 @@ CROSSINGS      := bench/design/crossings.toml
 CROSSING       := ff_1v62_hot ss_1v62_hot ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCH := decision kick_sweep kickback
 
+# VIEW=--schematic runs the slice's schematic where the configuration names its layout
+VIEW           ?=
+
 ff_1v62_hot    := $(CONFIG) --corner ff_hot --at vdd=1.62
 ss_1v62_hot    := $(CONFIG) --corner ss_cold --at temp=85
 ss_cold_rc_low := $(CROSSINGS) --corner ss_cold_rc_low
 ff_hot_rc_high := $(CROSSINGS) --corner ff_hot_rc_high
 
-crossing_run = echo "== $(SIGNOFF) sim $(word 1,$($(2))) $(1) $(wordlist 2,9,$($(2))) --out build/crossings/$(1)_$(2)"; \
-	$(SIGNOFF) sim $(word 1,$($(2))) $(1) $(wordlist 2,9,$($(2))) --out build/crossings/$(1)_$(2) || true;
+crossing_run = echo "== $(SIGNOFF) sim $(word 1,$($(2))) $(1) $(wordlist 2,9,$($(2))) $(VIEW) --out build/crossings/$(1)_$(2)"; \
+	$(SIGNOFF) sim $(word 1,$($(2))) $(1) $(wordlist 2,9,$($(2))) $(VIEW) --out build/crossings/$(1)_$(2) || true;
 
 crossings: all
 	@$(foreach bench,$(CROSSING_BENCH),$(foreach crossing,$(CROSSING),$(call crossing_run,$(bench),$(crossing))))

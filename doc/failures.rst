@@ -99,7 +99,105 @@ At tap 7 the losing latch node falls to 0.83 V to 1.0 V before it recovers
 output buffers of 2.1 now take that swing, not the SR latch. It is recorded
 because a larger common-mode fall would reach the buffer threshold.
 
-3. Rows still missed
+3. Failures met while closing the corners
+=========================================
+
+Each failure below was met after the first cut, while the corners, mismatch
+and the drawn slice were closed. Runs named as scratch were made on copies of
+the project that are not kept.
+
+3.1 Kick broke the ramp at ff_hot
+---------------------------------
+
+With the tails held off in reset and the compensation devices removed, the
+whole circuit kicked 102 mV at ff_hot and 0.55 V, and the ff_hot ramp gave two
+code errors (code 0 never appeared). The pMOS lvt pair carried the charge,
+because its threshold falls to about 0.3 V at ff_hot. The pair became a
+regular-threshold pfet_01v8 at L 0.15 um. On a scratch copy with the pair at
+14 um the ff_hot ramp gave 0 code errors and 0.125 LSB, and the whole-circuit
+kick at ff_hot fell to the figure in doc/attempts/kickback.rst.
+
+3.2 Regular pMOS pair raises the tap 4 offset
+---------------------------------------------
+
+The regular pMOS pair conducts well at tap 4, where the lvt pair had been
+nearly silent in the breakdown, and its path brings stage 2P and its resets
+into the tap 4 offset. On scratch copies tap 4 rose from 5.6 mV to 8.1 mV
+sigma at 27 C (14 um pair) and to 9.3 mV (9.4 um pair). Stage 2P at
+1.4/0.3 um instead of 1/0.2 um did not lower it (8.7 mV). The row stays
+missed and listed.
+
+3.3 Reset crowbar in stage 2
+----------------------------
+
+A wide regular-threshold xm6 (3/0.2 um) with a weak FP precharge (0.42/0.3 um)
+raised each slice from 84 to 118 uW, because xm6 stayed on against xm8 while
+FP rose slowly, and likewise xm16 against xm18. The FP precharge was kept at
+0.6/0.15 um, xm8 and xm9 were lengthened to 0.5 um and xm18 and xm19 were
+weakened, which brought a slice back to about 88 uW.
+
+3.4 Higher-threshold stage 2N raises the tap 7 offset
+-----------------------------------------------------
+
+With xm6 and xm7 at 1.5/0.4 um, FP fell 1.6 V before RP moved, the nMOS pair
+neared its linear region, and xm6's share of the tap 7 offset rose from 0.24
+to 0.35 of its own sigma. The noise at ff_hot did not improve. The length was
+held at 0.3 um.
+
+3.5 Slower clock edge raises the kick
+-------------------------------------
+
+Halving the clock driver slowed the CK rise from 68 to 90 ps at tt and raised
+the one-slice kick by about 0.9 mV between 0.85 and 1.0 V. The CK pull-up was
+kept at 20 um, which costs 7 uW.
+
+3.6 Memory in the drawn slice
+-----------------------------
+
+The extracted slice at ss_cold found trip points that differed by up to 8 mV
+between the two polarities, so decisions 1 mV past the trip did not follow a
+history 2 mV on the other side. A scratch probe on the extracted netlist read
+the nodes at the end of reset after opposite decisions: SP and SN differed by
+24 mV and LP and LN by 4.4 mV. SP and SN float near 0.95 V in reset, where the
+regular pMOS equaliser is off at ss_cold, and the 0.5 um LP and LN precharge
+did not finish under the drawn wiring. The equaliser became pfet_01v8_lvt
+0.42/0.35 um and the precharge 0.84 um, after which the same probe read
+0.25 mV and 0.05 mV.
+
+3.7 Decision bench kept stale measures
+--------------------------------------
+
+Where an output never crossed in the timed decision, the failed measure left
+the previous tap's crossing in place, so a reported delay could be another
+decision's figure. Each crossing now starts negative before its measure, so a
+missing crossing gives a negative delay, which the bench counts as a fault.
+
+3.8 Make targets stopped on a missed row
+----------------------------------------
+
+``signoff sim`` exits 1 on a missed row, so ``make offset-breakdown`` printed
+no report and ``make power-split`` no split. Both targets now go on to their
+report, which fails by itself when its input is missing.
+
+3.9 Offset breakdown reads low at tap 1
+---------------------------------------
+
+Before stage 2 and the latch were resized, the breakdown's root sum of squares
+at tap 1 was 27 percent below the 30-sample figure, more than the spread of a
+30-sample estimate. The breakdown moves thresholds only, so other mismatch
+terms of the kit are not in it. It is used to rank devices, not to predict the
+sampled figure.
+
+3.10 Injection paths slow the decision at 1 mV
+----------------------------------------------
+
+At 1 mV the two sides part late, so both injection paths stay open for nearly
+the same window and pull LP and LN down together. Tap 1 at ss_cold took
+1.663 ns with the 0.5 um paths and 1.508 ns without them (Habix injection
+paths, Section 1). The paths are kept, as the reference circuit has them, at
+0.5 um, because 0.42 um raised the tap 1 offset.
+
+4. Rows still missed
 ====================
 
 The rows below are missed by the first cut and are listed in signoff/pending.

@@ -177,9 +177,31 @@ edge, too slow for the decision time. The charge follows the bias only while
 the drains are still high. Once FP and FN have fallen and the tail has
 discharged, the pairs sit in triode with the charge of the switched design, and
 the reset edge kicks as before. The means was therefore not carried into a
-design, and it had no fresh review.
+7. Attempt A4, regular-threshold pMOS pair
+==========================================
 
-7. Comparison and decision
+Means (c) again, with less charge a unit area instead of less area. The pMOS
+lvt pair was replaced by pfet_01v8 at L 0.15 um, whose matching coefficient
+is about three times better for its area and whose threshold is 0.68 V at tt
+and 0.90 V at ss and -40 C against 0.42 V and 0.64 V for the lvt device at
+L 2 um (Habix design notes and failures, Section 1). A 2.1 um2 device (W 14 um)
+keeps 5.7 mV of pair sigma from the kit's coefficient and holds under a third
+of the lvt pair's charge. It still has about 0.1 V of overdrive at tap 1 and
+1.62 V. Widths of 9.4 um and 18.8 um were also run: the first gave a worse
+offset and the second 11.7 mV a slice at ff_hot and 0.55 V. This attempt was
+made after stage 2, the latch and the clock driver had been resized for
+offset, noise and power, and it is the design carried forward, so its figures
+are those of the final netlist on the schematic.
+
+========  ======  ======  ======  ======  ======  =======
+Corner    0.55 V  0.65 V  0.80 V  0.95 V  1.05 V  Worst
+========  ======  ======  ======  ======  ======  =======
+@A4_SWEEP@
+========  ======  ======  ======  ======  ======  =======
+
+@A4_ROWS@
+
+8. Comparison and decision
 ==========================
 
 The table gives each attempt's figures beside the starting point.

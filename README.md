@@ -79,12 +79,14 @@ The comparator keeps the six parts of the reference circuit: the nMOS and pMOS p
 
 | Change | Reason |
 |---|---|
-| Compensation devices on both inputs, nfet_01v8_lvt with source and drain on CK or RP/RN, pfet_01v8_lvt on CKB or FP1/FN1 | The input channel charge follows VIN, which the pMOS pair alone cannot cancel. Two thirds follow the clock edge and one third the stage 2 output of the same side, which swings as the input pair's drain does. |
+| Tail nodes pulled off in reset, TN to VDD on CK low and TP to VSS on CKB high | A floating tail drifts through the reset half cycle by an amount that follows VIN, which leaves part of the input channel formed before the edge. |
+| pMOS input pair of regular-threshold pfet_01v8 at L = 0.15 um, 14 um wide | About a third of the lvt pair's channel charge on VIN for a smaller offset. The lvt pair's charge at ff_hot (102 mV on VIN) broke the ramp there. |
+| No kickback compensation devices | Devices on the clock edges lowered the kick by under 1 percent and cost about 115 uW of clock power. Full-area devices released by the tail nodes made it worse (doc/attempts/kickback.rst). |
 | Injection paths gated across the sides (RP1 with FN1, RN1 with FP1) | A path gated by two nodes of one side opens for the same time on both sides and draws no differential charge. |
-| Latch tails driven by the inverted FP1 and FN1 beside those driven by RP and RN | The pMOS path can start regeneration at the low taps, where the nMOS pair is weak. At ss_cold, tap 1 and 1 mV the comparator alone decided in 1.35 ns with them and 1.72 ns without, in a scratch schematic run on a copy that is not kept in the project. |
+| Latch tails driven by the inverted FP1 and FN1 beside those driven by RP and RN | The pMOS path can start regeneration at the low taps, where the nMOS pair is weak. |
 | Two inverters between each latch node and its output | The SR latch loads its inputs by the state it holds, which gave 1.1 mV of hysteresis at tap 7. |
-| An equaliser between the latch tails in reset | The floating tails kept 0.3 mV each of the last decision. |
-| nfet_01v8_lvt input pair at L = 1 um, lvt pMOS in stage 2N | Headroom at 1.62 V and -40 C, where the short devices' threshold rises to 0.69 V. |
+| An lvt equaliser between the latch tails in reset | The floating tails sit near 0.95 V in reset, where a regular pMOS is off at ss_cold, and the drawn slice then kept 24 mV of the last decision. |
+| nfet_01v8_lvt input pair at L = 1 um, regular pfet_01v8 in stage 2N at L = 0.3 um | Headroom at 1.62 V and -40 C for the input pair. Stage 2N trips later than an lvt stage would, which gives the nMOS preamplifier more gain against the latch offset. |
 
 ## 7. Files
 
@@ -96,4 +98,5 @@ The comparator keeps the six parts of the reference circuit: the nMOS and pMOS p
 | habix/ | measurement code for the ramp, kickback and power benches, and the offset breakdown |
 | tests/ | pytest tests of the measurement code, with their cases in tests/cases/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes and failures, offset breakdown and slice sizing |
+| layout/ | klayout.db script that draws habix_slice, and the script that draws its picture |
+| doc/ | design review table, design notes and failures, kickback attempts, offset breakdown, corner crossings, injection paths, layout picture |
