@@ -4,9 +4,9 @@ Habix kickback design record
 
 The kickback row asks for at most 5 mV of peak disturbance on VIN, with seven
 slices on the 1 kOhm and 1 pF DAC node, at every corner. Habix architecture, Section 5, budgets
-0.7 mV a slice on the one-slice sweep at every VIN from 0.55 V to 1.05 V. Three
-attempts, each a different means, were measured against that budget. None
-reaches it, so the row stays in signoff/pending with the best figure of a
+0.7 mV a slice on the one-slice sweep at every VIN from 0.55 V to 1.05 V. Four
+attempts, each a different means or combination, were measured against that
+budget. None reaches it, so the row stays in signoff/pending with the best figure of a
 design that meets the other rows.
 
 Every figure below is from the schematic. The one-slice figures come from
@@ -196,10 +196,30 @@ are those of the final netlist on the schematic.
 ========  ======  ======  ======  ======  ======  =======
 Corner    0.55 V  0.65 V  0.80 V  0.95 V  1.05 V  Worst
 ========  ======  ======  ======  ======  ======  =======
-@A4_SWEEP@
+tt        5.1     3.2     3.7     4.9     6.1     6.1
+ss_cold   1.9     2.1     3.4     5.7     7.4     7.4
+ff_hot    8.3     6.3     3.4     4.6     5.5     8.3
 ========  ======  ======  ======  ======  ======  =======
 
-@A4_ROWS@
+The same circuit gives the figures below.
+
+=============================================  =====================================
+Row                                            Figure
+=============================================  =====================================
+kickback, seven slices, tt / ss_cold / ff_hot  37.1 / 45.2 / 49.5 mV
+decision_time at ss_cold                       1.266 ns
+offset_tap1 sigma at -40 / 27 / 85 C           7.82 / 8.28 / 8.80 mV
+noise at tt / ss_cold / ff_hot                 0.83 / 0.63 / 0.45 mV rms
+power at tt                                    1.058 mW
+=============================================  =====================================
+
+The ramp at ff_hot, which the lvt pair had broken, gives 0 code errors and
+0.125 LSB. The regular pair conducts well at tap 4, so its path carries stage
+2P's offset there, and tap 4 rose to 7.3 / 7.9 / 8.5 mV sigma at -40 / 27 /
+85 C. Power rose by about 0.1 mW over the lvt pair with the same stage 2, most
+of it in the wider drains on RP1 and RN1 and in the wider latch precharge.
+These figures come from ``signoff sim signoff/habix.toml BENCH --corner C
+--schematic`` on the final netlist.
 
 8. Comparison and decision
 ==========================
@@ -218,6 +238,7 @@ Starting point  17.6 mV    102.0 mV     1.663 ns    10.7 mV     1.26 mV    0.975
 A1              22.8 mV    132.0 mV     1.721 ns    12.0 mV     1.20 mV    1.172 mW
 A2              4.7 mV     31.6 mV      1.212 ns    14.1 mV     1.75 mV    0.851 mW
 A3              5.8 mV     37.1 mV      1.207 ns    14.0 mV     1.75 mV    0.869 mW
+A4              8.3 mV     49.5 mV      1.266 ns    8.8 mV      0.83 mV    1.058 mW
 ==============  =========  ===========  ==========  ==========  =========  =========
 
 A2 kicks least, 6.3 times the limit at ff_hot. Its pairs carry a quarter and
@@ -233,7 +254,11 @@ Neither A2 nor A3 can be carried forward. Their 1.2 um2 nMOS lvt pair alone
 gives 7.1 mV of offset sigma from the kit's coefficient, already above the
 7 mV limit, so no stage 2 or latch area can buy it back, and both miss noise
 at every corner. A1 is worse than the starting point on every row but noise.
-The design carried forward is the starting point, with stage 2, the latch and
-the clock driver resized for offset, noise and power. Its kickback figures at
-the three corners are those of the whole sign-off given in the README, and the
-kickback row stays in signoff/pending with them.
+The starting point itself, once stage 2, the latch and the clock driver had
+been resized, kicked 102 mV at ff_hot and broke the ramp there (Habix design
+notes and failures, Section 3.1). A4 is carried forward. Its worst one-slice
+kick is 8.3 mV, 12 times the budget, and the whole circuit kicks 37 to 50 mV
+against 5 mV, so the kickback row stays in signoff/pending with those figures.
+The residual is the charge slope of section 2, now set by the nMOS pair at the
+high end and by the pMOS pair at ff_hot and the low end, plus a skew floor of
+about 3 mV near the balance point.
