@@ -216,8 +216,9 @@ power at tt                                    1.058 mW
 The ramp at ff_hot, which the lvt pair had broken, gives 0 code errors and
 0.125 LSB. The regular pair conducts well at tap 4, so its path carries stage
 2P's offset there, and tap 4 rose to 7.3 / 7.9 / 8.5 mV sigma at -40 / 27 /
-85 C. Power rose by about 0.1 mW over the lvt pair with the same stage 2, most
-of it in the wider drains on RP1 and RN1 and in the wider latch precharge.
+85 C. Power rose from 0.950 mW with the lvt pair to 1.019 mW with this pair, on a
+scratch copy, and to 1.058 mW once the latch precharge was widened against
+the memory of the drawn slice (Habix design notes and failures, Section 3.6).
 These figures come from ``signoff sim signoff/habix.toml BENCH --corner C
 --schematic`` on the final netlist.
 
