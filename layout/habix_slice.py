@@ -17,11 +17,11 @@ KIT     = "sky130_fd_pr__"
 # Rows and channels
 # ------------------------------------------------------------------------------
 # Three blocks, stacked, each an nMOS and a pMOS row that face each other across
-# a short channel of metal3 tracks: the input pairs and their tails (A), stage
-# 2N, stage 2P, the latch and the injection paths (B), and the output buffers,
-# SR latch and output inverter (C). Rows A-p and B-p share the vdd rail and one
-# well, rows B-n and C-n the vss rail. Clear is the half width about the axis
-# that a row keeps free of pins for the lanes.
+# a short channel of metal3 tracks: the input pairs, their tails and stage 2N
+# (A), the latch with its tails, first buffers, injection paths and stage 2P (B),
+# and the second buffers, SR latch and output inverter (C). Rows A-p and B-p
+# share the vdd rail and one well, rows B-n and C-n the vss rail. Clear is the
+# half width about the axis that a row keeps free of pins for the lanes.
 ROWS = {
     # name  type  facing  clear
     "an":  ("n",  1,      0.0),
@@ -50,56 +50,56 @@ CHANNELS = {
 # within FINGER.
 DEVICES = {
     # name          drain      gate    source     row   slots
-    # stage 1N, stage 1P discharge
+    # stage 1N, stage 1P discharge, stage 2N discharge
     "xcomp.xm2":    ("fn",      "inn",  "tn",      "an", (-1, 1)),
     "xcomp.xm1":    ("fp",      "inp",  "tn",      "an", (-2, 2)),
     "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "an", (-4,)),
     "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "an", (4,)),
-    "xcomp.xm3":    ("tn",      "ck",   "vss",     "an", (-5, 5)),
-    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "an", (6,)),
+    "xcomp.xm8":    ("rp",      "ckb",  "vss",     "an", (-5,)),
+    "xcomp.xm9":    ("rn",      "ckb",  "vss",     "an", (5,)),
+    "xcomp.xm3":    ("tn",      "ck",   "vss",     "an", (-6, 6)),
+    "xcomp.xm48":   ("tp",      "ckb",  "vss",     "an", (7,)),
 
-    # stage 1P
+    # stage 1P, stage 2N
     "xcomp.xm12":   ("rn1",     "inn",  "tp",      "ap", (-1, 1)),
     "xcomp.xm11":   ("rp1",     "inp",  "tp",      "ap", (-2, 2)),
-    "xcomp.xm13":   ("tp",      "ckb",  "vdd",     "ap", (-4, 4)),
-    "xcomp.xm39":   ("tn",      "ck",   "vdd",     "ap", (5,)),
+    "xcomp.xm6":    ("rp",      "fp",   "vdd",     "ap", (-4,)),
+    "xcomp.xm7":    ("rn",      "fn",   "vdd",     "ap", (4,)),
+    "xcomp.xm4":    ("fp",      "ck",   "vdd",     "ap", (-5,)),
+    "xcomp.xm5":    ("fn",      "ck",   "vdd",     "ap", (5,)),
+    "xcomp.xm13":   ("tp",      "ckb",  "vdd",     "ap", (-6, 6)),
+    "xcomp.xm39":   ("tn",      "ck",   "vdd",     "ap", (7,)),
 
-    # stage 2N, latch pMOS and precharge, buffers, stage 2P precharge, inverters
+    # latch pMOS and precharge, stage 2P precharge, buffers, stage 2P inverters
     "xcomp.xm38":   ("sn",      "ck",   "sp",      "bp", (0,)),
-    "xcomp.xm6":    ("rp",      "fp",   "vdd",     "bp", (-1,)),
-    "xcomp.xm7":    ("rn",      "fn",   "vdd",     "bp", (1,)),
-    "xcomp.xm4":    ("fp",      "ck",   "vdd",     "bp", (-2,)),
-    "xcomp.xm5":    ("fn",      "ck",   "vdd",     "bp", (2,)),
-    "xcomp.xm26":   ("lp",      "ln",   "vdd",     "bp", (-3,)),
-    "xcomp.xm27":   ("ln",      "lp",   "vdd",     "bp", (3,)),
-    "xcomp.xm36":   ("lp",      "ck",   "vdd",     "bp", (-4,)),
-    "xcomp.xm37":   ("ln",      "ck",   "vdd",     "bp", (4,)),
-    "xcomp.xm51":   ("lpb",     "lp",   "vdd",     "bp", (-5,)),
-    "xcomp.xm53":   ("lnb",     "ln",   "vdd",     "bp", (5,)),
-    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "bp", (-6,)),
-    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "bp", (6,)),
-    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "bp", (-7,)),
-    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "bp", (7,)),
+    "xcomp.xm26":   ("lp",      "ln",   "vdd",     "bp", (-1,)),
+    "xcomp.xm27":   ("ln",      "lp",   "vdd",     "bp", (1,)),
+    "xcomp.xm36":   ("lp",      "ck",   "vdd",     "bp", (-2,)),
+    "xcomp.xm37":   ("ln",      "ck",   "vdd",     "bp", (2,)),
+    "xcomp.xm18":   ("fp1",     "ck",   "vdd",     "bp", (-3,)),
+    "xcomp.xm19":   ("fn1",     "ck",   "vdd",     "bp", (3,)),
+    "xcomp.xm51":   ("lpb",     "lp",   "vdd",     "bp", (-4,)),
+    "xcomp.xm53":   ("lnb",     "ln",   "vdd",     "bp", (4,)),
+    "xcomp.xm21":   ("fp1b",    "fp1",  "vdd",     "bp", (-5,)),
+    "xcomp.xm23":   ("fn1b",    "fn1",  "vdd",     "bp", (5,)),
 
-    # stage 2N discharge, latch nMOS and tails, buffers, injection paths, stage 2P, inverters
-    "xcomp.xm8":    ("rp",      "ckb",  "vss",     "bn", (-1,)),
-    "xcomp.xm9":    ("rn",      "ckb",  "vss",     "bn", (1,)),
-    "xcomp.xm33":   ("sp",      "rn",   "vss",     "bn", (-2,)),
-    "xcomp.xm28":   ("sn",      "rp",   "vss",     "bn", (2,)),
-    "xcomp.xm24":   ("lp",      "ln",   "sp",      "bn", (-3,)),
-    "xcomp.xm25":   ("ln",      "lp",   "sn",      "bn", (3,)),
-    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "bn", (-4,)),
-    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "bn", (4,)),
-    "xcomp.xm50":   ("lpb",     "lp",   "vss",     "bn", (-5,)),
-    "xcomp.xm52":   ("lnb",     "ln",   "vss",     "bn", (5,)),
-    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "bn", (-6,)),
-    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "bn", (6,)),
-    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "bn", (-7,)),
-    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "bn", (7,)),
-    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "bn", (-8,)),
-    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "bn", (8,)),
-    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "bn", (-9,)),
-    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "bn", (9,)),
+    # latch nMOS, injection paths, buffers, tails, stage 2P
+    "xcomp.xm24":   ("lp",      "ln",   "sp",      "bn", (-1,)),
+    "xcomp.xm25":   ("ln",      "lp",   "sn",      "bn", (1,)),
+    "xcomp.xm31":   ("lp",      "rp1",  "jp",      "bn", (-2,)),
+    "xcomp.xm29":   ("ln",      "rn1",  "jn",      "bn", (2,)),
+    "xcomp.xm32":   ("jp",      "fn1",  "vss",     "bn", (-3,)),
+    "xcomp.xm30":   ("jn",      "fp1",  "vss",     "bn", (3,)),
+    "xcomp.xm50":   ("lpb",     "lp",   "vss",     "bn", (-4,)),
+    "xcomp.xm52":   ("lnb",     "ln",   "vss",     "bn", (4,)),
+    "xcomp.xm33":   ("sp",      "rn",   "vss",     "bn", (-5,)),
+    "xcomp.xm28":   ("sn",      "rp",   "vss",     "bn", (5,)),
+    "xcomp.xm35":   ("sp",      "fp1b", "vss",     "bn", (-6,)),
+    "xcomp.xm34":   ("sn",      "fn1b", "vss",     "bn", (6,)),
+    "xcomp.xm16":   ("fp1",     "rp1",  "vss",     "bn", (-7,)),
+    "xcomp.xm17":   ("fn1",     "rn1",  "vss",     "bn", (7,)),
+    "xcomp.xm20":   ("fp1b",    "fp1",  "vss",     "bn", (-8,)),
+    "xcomp.xm22":   ("fn1b",    "fn1",  "vss",     "bn", (8,)),
 
     # output buffers, SR latch and output inverter; set side left, reset side right
     "xcomp.xm54":   ("outp",    "lpb",  "vss",     "cn", (-1,)),
@@ -121,13 +121,23 @@ DEVICES = {
     "xlatch.xm10":  ("dummy",   "qb",   "vdd",     "cp", (4,)),
 }
 
+# The pMOS input quad keeps one finger a slot, so its drains stay close to the
+# axis and the rp1 and rn1 tracks stay short.
+WIDEST = {"ap": 4.7}
+
 # The input pairs are one-dimensional common-centroid quads (dummy, A, B, B, A,
 # dummy), so both devices of a pair have their centroid on the axis and linear
 # gradients cancel in x and y.
 
-# Drains face the axis in these devices, so in each half of a quad the two
-# drains sit side by side and every drain has the same neighbours.
-INWARD = {"xcomp.xm1", "xcomp.xm11"}
+# Drains face the axis in these devices. In each half of a quad the two drains
+# then sit side by side and every drain has the same neighbours. In block B the
+# drains of xm36 and xm31 line up with the lp pins across the channel, the jp
+# terminals of xm31 and xm32 meet, and the sp tails sit closer to the latch.
+INWARD = {
+    "xcomp.xm1", "xcomp.xm11",
+    "xcomp.xm36", "xcomp.xm37", "xcomp.xm31", "xcomp.xm29", "xcomp.xm32", "xcomp.xm30",
+    "xcomp.xm33", "xcomp.xm28", "xcomp.xm35", "xcomp.xm34",
+}
 
 # Dummy fingers take the type and finger size of the device named, and tie
 # gate, source and drain to their row's supply, so LVS drops them. A device
@@ -136,39 +146,39 @@ DUMMIES = {
     # name        like          row   slots
     "nquad":   ("xcomp.xm1",  "an", (-3, 3)),
     "pquad":   ("xcomp.xm11", "ap", (-3, 3)),
-    "ntail":   ("xcomp.xm48", "an", (-6,)),
-    "ptail":   ("xcomp.xm39", "ap", (-5,)),
+    "ntail":   ("xcomp.xm48", "an", (-7,)),
+    "ptail":   ("xcomp.xm39", "ap", (-7,)),
 }
 
 # ------------------------------------------------------------------------------
 # Tracks and lanes
 # ------------------------------------------------------------------------------
-# Tracks of each channel from the bottom row up. Two nets on one track are the
-# left and right halves of a mirror pair. A pair whose nets both cross the axis
+# Tracks of each channel from the bottom row up. Nets on one track are the left
+# and right halves of mirror pairs. A pair whose nets both cross the axis
 # takes two tracks between vss shields, so each net sees its partner on one side
 # and a shield on the other, and no third net sees one side only.
 TRACKS = {
-    "a": ["tn", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "rp1", "rn1", "vss", "ck", "ckb", "tp"],
-    "b": ["ck", "ckb", "fp fn", "rp1 rn1", "vss", "rp", "rn", "vss", "lp", "ln", "vss", "fp1", "fn1",
-          "vss", "sp sn", "fp1b fn1b", "lpb lnb", "jp jn"],
+    "a": ["tn", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "ck", "ckb", "tp", "vss", "rp", "rn", "vss",
+          "rp1", "rn1", "vss"],
+    "b": ["ck", "rp1 rn1", "rn rp", "vss", "lp", "ln", "vss", "fp1", "fn1", "vss", "sp sn",
+          "lpb lnb fp1b fn1b"],
     "c": ["lpb lnb", "outp outn", "set_x reset_x", "vss", "q", "qb", "vss", "out dummy"],
 }
 
 # Nets that pass from one channel to the next on metal4 at a fixed x. A lane
 # must miss the metal4 drops of the top rows it passes, so those rows keep their
 # centre clear, and it ends on the lowest tracks of the channel it enters. The
-# clock nets have one lane on the axis or two in mirror image.
+# clock has one lane on the axis. The rp1 lanes sit outermost, so each has one
+# neighbour only.
 LANES = [
     # net    x      from  to
-    ("ck",   0.0,  "a",  "b"),
-    ("fp",   -0.7, "a",  "b"),
-    ("fn",   0.7,  "a",  "b"),
-    ("rp1",  -1.4, "a",  "b"),
-    ("rn1",  1.4,  "a",  "b"),
-    ("ckb",  -2.1, "a",  "b"),
-    ("ckb",  2.1,  "a",  "b"),
-    ("lpb",  -0.7, "b",  "c"),
-    ("lnb",  0.7,  "b",  "c"),
+    ("ck",   0.0,   "a",  "b"),
+    ("rn",   -1.05, "a",  "b"),
+    ("rp",   1.05,  "a",  "b"),
+    ("rp1",  -2.1,  "a",  "b"),
+    ("rn1",  2.1,   "a",  "b"),
+    ("lpb",  -0.7,  "b",  "c"),
+    ("lnb",  0.7,   "b",  "c"),
 ]
 
 # Each pair's tracks are drawn as mirror images over the hull of both nets' pins,
@@ -179,6 +189,10 @@ PAIRS = [
     ("outp", "outn"), ("set_x", "reset_x"), ("out", "dummy"), ("q", "qb"),
 ]
 SYMMETRIC = ["tn", "tp", "ck", "ckb"]
+
+# Nets whose pins sit side by side in one row, joined there on metal2 with no
+# track.
+LOCAL = ["jp", "jn"]
 
 PORTS = ["vdd", "vss", "inp", "inn", "ck", "ckb", "out"]
 SUPPLY = {"n": "vss", "p": "vdd"}
@@ -199,7 +213,8 @@ CONTACT   = 0.36    # licon and mcon pitch along a column
 GATE_STEP = 0.45    # diffusion edge to the gate contact's centre
 TAP_Y     = -1.2    # supply tap centre, below the diffusion
 RAIL      = (-1.6, -0.8)
-TRACK_GAP = 1.0     # from the highest via pad of a row to the first track
+TRACK_GAP = 1.0     # from a top row's pins to the nearest track, clear of their metal3 pads
+RISE_GAP  = 0.6     # from a bottom row's pins to the nearest track
 SHARED    = 2.4     # base to base of two rows back to back on one rail
 TRACK     = 0.7     # metal3 track pitch
 WIDE      = 0.34    # metal3 track width
@@ -423,9 +438,9 @@ class Row:
         return self.y((RAIL[0] + RAIL[1]) / 2)
 
 
-def split(width, slots):
+def split(width, slots, widest=FINGER):
     """Fingers a slot and the width of each."""
-    count = max(1, math.ceil(width / len(slots) / FINGER - 1e-9))
+    count = max(1, math.ceil(width / len(slots) / widest - 1e-9))
     return count, width / len(slots) / count
 
 
@@ -434,7 +449,7 @@ def fingers(devices):
     found, size = [], {}
     for name, (drain, gate, source, row, slots) in DEVICES.items():
         kind, width, length = devices[name]
-        count, finger = split(width, slots)
+        count, finger = split(width, slots, WIDEST.get(row, FINGER))
         if finger < NARROWEST - 1e-9:
             sys.exit(f"{name}: W of {width} um over {len(slots)} slots leaves {finger:.3f} um fingers")
         size[name] = (kind, finger, length)
@@ -444,7 +459,7 @@ def fingers(devices):
     for name, (like, row, slots) in DUMMIES.items():
         kind, finger, length = size[like]
         supply = SUPPLY[ROWS[row][0]]
-        count = split(devices[like][1], DEVICES[like][4])[0]
+        count = split(devices[like][1], DEVICES[like][4], WIDEST.get(DEVICES[like][3], FINGER))[0]
         for slot in slots:
             for index in range(count):
                 found.append((name, row, slot, index, kind, finger, length, supply, supply, supply))
@@ -534,6 +549,26 @@ def tracks(drawing, name, points, bottom, shield):
     return level, shields
 
 
+def join(drawing, rows):
+    """Local nets: neighbouring pins bridged on metal2 and taken off the channel."""
+    for net in LOCAL:
+        holders = [row for row in rows.values() if any(pin[0] == net for pin in row.pins)]
+        if len(holders) != 1:
+            sys.exit(f"local net {net} has pins in {len(holders)} rows")
+        row = holders[0]
+        order = sorted(row.pins, key=lambda pin: pin[1])
+        places = [index for index, pin in enumerate(order) if pin[0] == net]
+        if len(places) < 2:
+            sys.exit(f"local net {net} has a single pin")
+        for first, second in zip(places, places[1:]):
+            if second != first + 1:
+                sys.exit(f"local net {net}: another pin sits between two of its pins")
+            _, left, y = order[first]
+            right = order[second][1]
+            drawing.box("met2", left, y - 0.185, right, y + 0.185)
+        row.pins = [pin for pin in row.pins if pin[0] != net]
+
+
 def rise(drawing, pins, level):
     """Pins of a channel's bottom row, up on metal2."""
     for net, x, y in pins:
@@ -542,10 +577,21 @@ def rise(drawing, pins, level):
         drawing.square("met2", x, level[net], 0.37)
 
 
-def drop(drawing, pins, level):
-    """Pins of a channel's top row, down on metal4."""
+def drop(drawing, pins, level, below):
+    """Pins of a channel's top row, down on metal2 where no rise from the bottom
+    row comes up to the same track, otherwise on metal4."""
     for net, x, y in pins:
         track = level[net]
+        near = [(other, other_x) for other, other_x, _ in below if abs(other_x - x) < 0.6]
+        if near == [(net, x)]:
+            # the rise below already holds the via
+            drawing.box("met2", x - 0.1, track, x + 0.1, y)
+            continue
+        if not any(level[other] > track - 0.7 for other, _ in near):
+            drawing.box("met2", x - 0.1, track, x + 0.1, y)
+            drawing.square("via2", x, track, 0.2)
+            drawing.square("met2", x, track, 0.37)
+            continue
         drawing.square("via2", x, y, 0.2)
         drawing.square("met3", x, y, 0.38, 0.7)
         drawing.square("via3", x, y, 0.2)
@@ -599,7 +645,7 @@ def main(path):
         if rows:
             base = rows[previous].base + SHARED
         rows[low] = Row(drawing, low, base)
-        bottoms[name] = base + height[low] + GATE_STEP + TRACK_GAP
+        bottoms[name] = base + height[low] + GATE_STEP + RISE_GAP
         top = bottoms[name] + (len(TRACKS[name]) - 1) * TRACK
         rows[high] = Row(drawing, high, top + TRACK_GAP + GATE_STEP + height[high])
         previous = high
@@ -609,6 +655,8 @@ def main(path):
         where = places(mine, row.clear)
         for name, _, slot, index, kind, width, length, drain, gate, source in mine:
             row.finger(where[slot, index], width, length, drain, gate, source, kind.endswith("_lvt"), name in INWARD)
+
+    join(drawing, rows)
 
     # supplies, with straps at both ends: vdd inside, vss outside
     edge = max(max(-row.extent[0], row.extent[1]) for row in rows.values()) + MARGIN
@@ -623,7 +671,7 @@ def main(path):
         levels[name], found = tracks(drawing, name, points, bottoms[name], edge + 0.8)
         shields += found
         rise(drawing, rows[low].pins, levels[name])
-        drop(drawing, rows[high].pins, levels[name])
+        drop(drawing, rows[high].pins, levels[name], rows[low].pins)
     climb(drawing, levels)
 
     for supply, x in (("vdd", edge), ("vss", edge + 0.8)):
