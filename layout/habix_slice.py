@@ -21,11 +21,13 @@ KIT     = "sky130_fd_pr__"
 # (A), the latch with its tails, first buffers, injection paths and stage 2P (B),
 # and the second buffers, SR latch and output inverter (C). Rows A-p and B-p
 # share the vdd rail and one well, rows B-n and C-n the vss rail. Clear is the
-# half width about the axis that a row keeps free of pins for the lanes.
+# half width about the axis that a row keeps free of pins for the lanes. The
+# 2.8 of row A-p also puts its pins right over those of row A-n, so its drops
+# can often stay on metal2.
 ROWS = {
     # name  type  facing  clear
     "an":  ("n",  1,      0.0),
-    "ap":  ("p",  -1,     2.4),
+    "ap":  ("p",  -1,     2.8),
     "bp":  ("p",  1,      0.0),
     "bn":  ("n",  -1,     1.05),
     "cn":  ("n",  1,      0.0),
@@ -55,18 +57,18 @@ DEVICES = {
     "xcomp.xm1":    ("fp",      "inp",  "tn",      "an", (-2, 2)),
     "xcomp.xm14":   ("rp1",     "ckb",  "vss",     "an", (-4,)),
     "xcomp.xm15":   ("rn1",     "ckb",  "vss",     "an", (4,)),
-    "xcomp.xm8":    ("rp",      "ckb",  "vss",     "an", (-5,)),
-    "xcomp.xm9":    ("rn",      "ckb",  "vss",     "an", (5,)),
+    "xcomp.xm8":    ("rp",      "ckb",  "vss",     "an", (5,)),
+    "xcomp.xm9":    ("rn",      "ckb",  "vss",     "an", (-5,)),
     "xcomp.xm3":    ("tn",      "ck",   "vss",     "an", (-6, 6)),
     "xcomp.xm48":   ("tp",      "ckb",  "vss",     "an", (7,)),
 
-    # stage 1P, stage 2N
+    # stage 1P, stage 2N; rp on the right, where its lane leaves, so neither rp nor rn crosses the axis
     "xcomp.xm12":   ("rn1",     "inn",  "tp",      "ap", (-1, 1)),
     "xcomp.xm11":   ("rp1",     "inp",  "tp",      "ap", (-2, 2)),
-    "xcomp.xm6":    ("rp",      "fp",   "vdd",     "ap", (-4,)),
-    "xcomp.xm7":    ("rn",      "fn",   "vdd",     "ap", (4,)),
-    "xcomp.xm4":    ("fp",      "ck",   "vdd",     "ap", (-5,)),
-    "xcomp.xm5":    ("fn",      "ck",   "vdd",     "ap", (5,)),
+    "xcomp.xm6":    ("rp",      "fp",   "vdd",     "ap", (4,)),
+    "xcomp.xm7":    ("rn",      "fn",   "vdd",     "ap", (-4,)),
+    "xcomp.xm4":    ("fp",      "ck",   "vdd",     "ap", (5,)),
+    "xcomp.xm5":    ("fn",      "ck",   "vdd",     "ap", (-5,)),
     "xcomp.xm13":   ("tp",      "ckb",  "vdd",     "ap", (-6, 6)),
     "xcomp.xm39":   ("tn",      "ck",   "vdd",     "ap", (7,)),
 
@@ -158,11 +160,21 @@ DUMMIES = {
 # takes two tracks between vss shields, so each net sees its partner on one side
 # and a shield on the other, and no third net sees one side only.
 TRACKS = {
-    "a": ["tn", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "ck", "ckb", "tp", "vss", "rp", "rn", "vss",
+    "a": ["tn", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "ck", "ckb", "tp", "rn rp", "vss",
           "rp1", "rn1", "vss"],
     "b": ["ck", "rp1 rn1", "rn rp", "vss", "lp", "ln", "vss", "fp1", "fn1", "vss", "sp sn",
           "lpb lnb fp1b fn1b"],
     "c": ["lpb lnb", "outp outn", "set_x reset_x", "vss", "q", "qb", "vss", "out dummy"],
+}
+
+# Tracks that run on past their outermost pin, by channel and net (um). In
+# channel a rn1 and fn lie one track above their partners, so their drops are
+# shorter and they gather less coupling. Their tracks are lengthened until both
+# totals of each pair agree, because a scratch run on a copy of the extracted
+# tt decision testbench moved the tap 1 trip point by 2.1 mV for 0.3 fF on rn1.
+TRIM = {
+    ("a", "fn"):  0.6,
+    ("a", "rn1"): 1.2,
 }
 
 # Nets that pass from one channel to the next on metal4 at a fixed x. A lane
@@ -528,6 +540,11 @@ def tracks(drawing, name, points, bottom, shield):
             if net not in reach:
                 sys.exit(f"channel {name}: {net} has no pin there")
             low, high = reach[net]
+            extra = TRIM.get((name, net), 0.0)
+            if high >= -low:
+                high += extra
+            else:
+                low -= extra
             if high - low < 0.2:
                 # met3 minimum area
                 middle = (low + high) / 2
