@@ -74,7 +74,7 @@ sta: build/syn/habix_encoder.v
 	sta -exit syn/encoder_sta.tcl
 
 kick-sweep: all
-	$(SIGNOFF) sim $(CONFIG) kick_sweep --corner $(or $(CORNER),tt)
+	$(SIGNOFF) sim $(CONFIG) kick_sweep --corner $(or $(CORNER),tt) $(VIEW)
 
 # One trip search a comparator device, then the 30 samples at 27 C beside them.
 # A missed offset row stops no report, which fails by itself without the samples.

@@ -15,8 +15,8 @@ kickback bench the whole circuit. The ramp, the longest bench, was run last.
 Every figure is from the schematic.
 
 Each run is one ``signoff sim CONFIG BENCH OPTIONS --out build/crossings/BENCH_CORNER``
-(``make crossings``, and ``make crossings-ramp`` for the ramp), with these
-configurations and options:
+(``make crossings VIEW=--schematic``, and ``make crossings-ramp VIEW=--schematic``
+for the ramp), with these configurations and options:
 
 - ff_1v62_hot: ``signoff/habix.toml`` with ``--corner ff_hot --at vdd=1.62``
 - ss_1v62_hot: ``signoff/habix.toml`` with ``--corner ss_cold --at temp=85``
@@ -28,7 +28,7 @@ own and no rows, and it is kept out of signoff/ so that CI never runs it. The
 three sign-off corners are given beside the crossings for comparison, from
 ``signoff sim signoff/habix.toml BENCH --corner CORNER`` on the same netlist.
 
-Table 1.1. Figures at the corner crossings, schematic
+Table 1.1. Figures at the corner crossings, schematic of the final netlist
 
 ==============  ===============  ========  ========  ========  ==========  ======
 Corner          Process, VDD,    Decision  Kick,     Kick,     Transition  Code
@@ -36,51 +36,46 @@ Corner          Process, VDD,    Decision  Kick,     Kick,     Transition  Code
                                  (ns)      slice     circuit   (LSB)
                                            (mV)      (mV)
 ==============  ===============  ========  ========  ========  ==========  ======
-ff_1v62_hot     ff, 1.62 V,      0.801     9.64      56.7      0.5000      0
+ff_1v62_hot     ff, 1.62 V,      0.688     6.55      39.6      0.375       0
                 85 C, low
-ss_1v62_hot     ss, 1.62 V,      1.266     8.06      48.4      0.4375      0
+ss_1v62_hot     ss, 1.62 V,      1.050     6.83      42.5      0.375       0
                 85 C, high
-ss_cold_rc_low  ss, 1.62 V,      1.668     8.92      54.5      0.5625      0
+ss_cold_rc_low  ss, 1.62 V,      1.268     7.35      45.2      0.375       0
                 -40 C, low
-ff_hot_rc_high  ff, 1.98 V,      0.572     17.61     102.0     1.0625      2
+ff_hot_rc_high  ff, 1.98 V,      0.490     8.26      49.5      0.125       0
                 85 C, high
-tt              tt, 1.8 V,       0.828     10.78     63.5      0.6250      0
+tt              tt, 1.8 V,       0.686     6.13      37.1      0.375       0
                 27 C, typical
-ss_cold         ss, 1.62 V,      1.663     8.92      54.5      0.5625      0
+ss_cold         ss, 1.62 V,      1.266     7.35      45.2      0.4375      0
                 -40 C, high
-ff_hot          ff, 1.98 V,      0.573     17.61     102.0     1.0625      2
+ff_hot          ff, 1.98 V,      0.490     8.26      49.5      0.125       0
                 85 C, low
 ==============  ===============  ========  ========  ========  ==========  ======
 
-The decision time meets the specification's 2.0 ns at every crossing. Its worst
-is at tap 1 on the rising polarity throughout, and at ss_cold_rc_low it is
-5 ps slower than at ss_cold. Like ss_cold, that crossing exceeds the slice's
-1.5 ns timing target.
+The three sign-off corners come from ``signoff sim signoff/habix.toml BENCH
+--corner CORNER --schematic`` on the same netlist.
 
-The kick of one slice misses the 0.7 mV a slice budget at every crossing, as it
-does at every sign-off corner. It is worst at 0.55 V at the fast corners and at
-1.05 V at the slow ones.
+The decision time meets the specification's 2.0 ns at every crossing, and the
+slowest crossing, ss_cold_rc_low, is 2 ps slower than ss_cold. Every block
+works at every crossing, and the ramp gives no code error anywhere.
 
-The kick on the input node of the whole circuit misses the specification's
-5 mV at every crossing, by about 10 to 20 times. The worst is 102.0 mV at
-ff_hot_rc_high and 0.55 V, the same as at ff_hot. Lowering the supply of the
-fast corner to 1.62 V halves it (56.7 mV at 0.55 V), and heating the slow
-corner moves its worst from 54.5 mV to 48.4 mV, both at 1.05 V.
+The kick of one slice misses the 0.7 mV a slice budget at every crossing, and
+the kick on the input node of the whole circuit misses the specification's
+5 mV at every crossing, by 40 to 50 mV. Both are worst at ff_hot_rc_high, where
+they equal ff_hot, at 0.55 V.
 
-The ramp misses the specification's 0.3 LSB transition error at every crossing
-and at every sign-off corner. The worst transition lies at the end of the range
-where the kick of the whole circuit is largest. At ff_1v62_hot it is transition
-1, at 0.581 V against 0.6125 V, and at ss_1v62_hot and ss_cold_rc_low it is
-transition 7, at 1.015 V and 1.023 V against 0.9875 V.
-
-At ff_hot_rc_high the whole circuit stops working. Transitions 2 to 7 sit
-16 mV to 66 mV low, transition 1 lies below the start of the ramp at 0.55 V, so
-code 0 never appears, and the sample at 0.611 V reads code 2. That makes 2 code
-errors against none allowed. The sign-off corner ff_hot gives
-the same 2 code errors and 1.06 LSB, so the failure belongs to the fast
-transistors at 1.98 V rather than to the crossing. It is not mended here.
+The ramp misses the specification's 0.3 LSB transition error at three
+crossings and at tt and ss_cold. At each of them the worst transition is
+transition 7, at 1.011 V against 0.9875 V, where the nMOS pairs' charge pulls
+VIN down during the decision. The fast crossing at 1.98 V meets it with
+0.125 LSB. These misses are the transitions row of signoff/pending, and no
+crossing adds a failure that the sign-off corners do not show.
 
 Swapping the passives against the transistors moves no figure by more than
-5 ps, 0.01 mV or one 3.9 mV step of the ramp. The ladder holds the only
+2 ps, 0.01 mV or one 3.9 mV step of the ramp. The ladder holds the only
 resistors and capacitors of the kit in these benches.
 
+An earlier run of the same benches, on the netlist with the lvt pMOS pair,
+stopped working at ff_hot_rc_high and at ff_hot (2 code errors, kick of
+102 mV). That failure led to the regular-threshold pair (Habix design notes and
+failures, Section 3.1).

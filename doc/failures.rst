@@ -197,32 +197,44 @@ the same window and pull LP and LN down together. Tap 1 at ss_cold took
 paths, Section 1). The paths are kept, as the reference circuit has them, at
 0.5 um, because 0.42 um raised the tap 1 offset.
 
+3.11 Drawn slice too slow at ss_cold
+------------------------------------
+
+The first drawing of habix_slice, two device rows around one routing channel,
+passed DRC and LVS but carried 358.6 fF of wiring, and its extraction did not
+decide 1 mV at some tap at every corner. Its trip points at tt sat 3 to 10 mV
+from the schematic's. Three stacked blocks with short channels cut the wiring
+to 275 fF, and a tighter latch cluster with mirror-balanced tracks to 263 fF.
+The extracted slice then decides within 2 ns at tt and ff_hot with trip points
+within about 2 mV of the schematic's, but at ss_cold it still does not resolve
+1 mV within the half cycle. In scratch runs on copies of an earlier
+extraction, removing every wiring capacitor brought ss_cold back to the
+schematic's figure, while scaling all wiring to a quarter did not. The latch
+nodes, RP1 and RN1 cost the most. The next drawing needs the latch wired
+locally with shared diffusion.
+
 4. Rows still missed
 ====================
 
-The rows below are missed by the first cut and are listed in signoff/pending.
-Each figure names its run and is taken on the schematic.
+The rows below miss on the extracted slice and are listed in signoff/pending.
+Extracted figures come from ``signoff run signoff/habix.toml``, schematic
+figures from ``signoff sim signoff/habix.toml BENCH --corner CORNER
+--schematic``.
 
-=================  =============  ==============================================
-Row                Figure         Cause as far as found
-=================  =============  ==============================================
-kickback           57 mV, tt      Residual channel and overlap charge of seven
-                                  slices, largest at 0.55 V where the pMOS pair
-                                  and its compensation carry the most charge.
-                                  The clock-edge and stage 2 split of the
-                                  compensation devices is in the circuit. The
-                                  devices have not yet been sized against the
-                                  one-slice sweep.
-transitions        0.31 LSB, ff   The transitions sit 4 mV to 16 mV high at
-                                  ff_hot, where the kick of seven slices has not
-                                  settled on VIN by the next decision.
-power              1.09 mW, tt    Not yet broken down by block.
-noise              2.4 mV, tt     The held clocks bias the precharge devices as
-                                  loads, whose noise is counted, and the pMOS
-                                  path decides at tap 1.
-offset_tap1        12.0 mV, tt    The pMOS pair decides at tap 1, as the design
-                                  review found, and its length has not been
-                                  grown yet.
-offset_tap7        8.6 mV, tt     The latch and stage 2 offset, referred through
-                                  the low preamplifier gain at tap 7.
-=================  =============  ==============================================
+=================  ==================  ==========================================
+Row                Figure              Cause as far as found
+=================  ==================  ==========================================
+kickback           59.2 mV, ff_hot,    Net channel charge of the input pairs,
+                   extracted           linear in VIN, and a skew floor near
+                                       3 mV a slice (doc/attempts/kickback.rst).
+power              2.28 mW, tt,        The drawn slice's wiring, about 260 fF a
+                   extracted           slice, swings every cycle. 1.058 mW on
+                                       the schematic.
+decision_time      no decision at      The latch nodes carry about 10 fF of
+                   ss_cold, extracted  wiring against about 7 fF of their own
+                                       devices, so 1 mV does not resolve within
+                                       the half cycle. 1.27 ns on the schematic.
+offset_tap1        11.8 mV, 85 C,      The pMOS pair decides alone at tap 1. The
+                   extracted           drawn slice adds 1.5 to 3 mV over the
+                                       schematic's 8.8 mV, not yet broken down.
+=================  ==================  ==========================================

@@ -200,3 +200,46 @@ only 0.20 ns, so the band of the .noise estimate reaches 2.5 GHz. Nearly all of
 it is the channel noise of the input pair. More charge on FP and FN lowers it,
 at about 9 uW for each fF on both nodes in the macro, and a higher trip point
 in stage 2N raises the tap 7 offset (Section 2).
+
+1.3 With the regular-threshold pMOS pair
+----------------------------------------
+
+The pMOS pair was then replaced by pfet_01v8 at 14/0.15 um, to cut the kick
+that broke the ramp at ff_hot (Habix design notes and failures, Section 3.1),
+and the latch precharge and tail equaliser were changed against the memory of
+the drawn slice. The table below is the final netlist on the schematic. The
+breakdown is from ``signoff sim bench/design/breakdown.toml breakdown --corner
+tt`` and the 30-sample figure from ``signoff sim signoff/habix.toml offset
+--corner tt --samples 30 --schematic`` at 27 C, both run on a scratch copy of
+the final netlist. Devices with a share under 0.3 mV at every tap are summed
+under "others".
+
+==========  ==========================  ======  ==============  ==============  ==============
+Device      Model, W/L (um)             Sigma   Tap 1           Tap 4           Tap 7
+                                        (mV)    gain   share    gain   share    gain   share
+==========  ==========================  ======  ==============  ==============  ==============
+xm12        pfet_01v8, 14/0.15          4.0     +1.008   4.07   +1.012   4.09   +0.121   0.49
+xm11        pfet_01v8, 14/0.15          4.0     -1.008   4.07   -1.008   4.07   -0.121   0.49
+xm2         nfet_01v8_lvt, 2.4/1        3.5     -0.004   0.01   -0.004   0.01   +0.891   3.14
+xm1         nfet_01v8_lvt, 2.4/1        3.5     +0.004   0.01   +0.012   0.04   -0.867   3.05
+xm7         pfet_01v8, 2.5/0.3          6.8     +0.000   0.00   +0.000   0.00   -0.203   1.37
+xm6         pfet_01v8, 2.5/0.3          6.8     +0.000   0.00   +0.000   0.00   +0.199   1.35
+xm16        nfet_01v8, 1/0.2            7.5     +0.137   1.03   +0.129   0.97   +0.000   0.00
+xm17        nfet_01v8, 1/0.2            7.5     -0.137   1.03   -0.125   0.94   +0.000   0.00
+xm29        nfet_01v8, 0.5/0.15         12.3    -0.055   0.67   -0.051   0.62   -0.027   0.34
+xm31        nfet_01v8, 0.5/0.15         12.3    +0.055   0.67   +0.051   0.62   +0.023   0.29
+xm24        nfet_01v8, 1.2/0.2          6.9     +0.066   0.46   +0.047   0.32   +0.062   0.43
+xm25        nfet_01v8, 1.2/0.2          6.9     -0.066   0.46   -0.047   0.32   -0.062   0.43
+others                                                   0.79            0.52            0.57
+rss                                                      6.10            6.03            4.92
+30 samples                                               8.28            7.93            5.67
+==========  ==========================  ======  ==============  ==============  ==============
+
+The regular pMOS pair now decides alone at tap 4 as well as at tap 1, which is
+why tap 4 rose above 7 mV. The nominal trip points are -0.79, +0.07 and +1.55 mV. Past the pair, the
+rest at taps 1 and 4 is 2.0 and 1.8 mV rss. The 30-sample figures at taps 1 and 4 are 36 and 31 percent above
+the rss, more than the lvt pair showed, so the kit's mismatch model gives the
+short regular pMOS device more variation than its threshold coefficient alone.
+On the drawn slice the same rows give 10.3, 6.3 and 6.0 mV at 27 C
+(``signoff run signoff/habix.toml``), so the extraction moves tap 1 up and
+tap 4 down, which has not yet been broken down.

@@ -1,9 +1,12 @@
 * ==============================================================================
 * habix_slice_nmos.spice : slice on the nMOS-only comparator, for kickback
 * ==============================================================================
-* habix_srlatch comes from habix_slice, which every bench of this slice holds.
+* The SR latch is included here because the drawn habix_slice brings no
+* habix_srlatch of its own. While the slice is a schematic, ngspice keeps the
+* first of the two equal definitions.
 
 .include habix_comparator_nmos.spice
+.include habix_srlatch.spice
 
 .subckt habix_slice_nmos vdd vss inp inn ck ckb out
 xcomp vdd vss inp inn ck ckb outp outn habix_comparator_nmos

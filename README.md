@@ -2,7 +2,7 @@
 
 Habix is a 3-bit flash quantizer macro on SKY130, the coarse stage of a flash-assisted SAR ADC. Seven comparator slices compare VIN with the taps of a res_high_po ladder on every rising edge of a 200 MHz clock. Each slice holds its decision in an SR latch, and a ones-counting encoder on sky130_fd_sc_hd registers the 3-bit code on the next rising edge. The comparator is the modified three-stage dynamic comparator of "Three-Stage Comparator and Its Modified Version, and the Edge-Race Comparator" (Section 3.0, Fig. 2), with complementary preamplifiers whose kickback cancels and pulsed injection paths in the latch.
 
-This is a first cut. The whole circuit works at the typical corner on transistors. Several rows of the specification are still missed, and the layout, the behavioural model and the encoder flow are not built yet. signoff/pending lists every open item with its reason.
+The comparator slice is drawn and extracted, and the whole circuit converts without a code error at every corner on it. Several rows of the specification are still missed, chiefly kickback, power and the decision time of the drawn slice at ss_cold, and the behavioural model, the encoder flow and the drawings of the ladder, the clock driver and the top level are not built yet. signoff/pending lists every open item with its reason.
 
 ## 1. Block diagram
 
@@ -32,23 +32,36 @@ The macro pins are listed below. Slice k compares VIN with TAPk and drives THERM
 
 ## 3. Results
 
-The table gives the figures of the first cut. Every figure is from the schematic, because no layout is drawn yet. All of them were made by one `make test` run (`signoff run signoff/habix.toml`) on a clean clone of the circuit in this commit, and signoff/pending lists the rows that miss. Mismatch rows are 30 fixed-seed samples at the typical corner at each temperature.
+The table gives each row of the specification on the extracted slice beside the schematic. Extracted figures come from `make test` (`signoff run signoff/habix.toml`) on a clean clone of this commit, in which every bench that holds habix_slice simulates its drawn layout with extracted capacitance, and the clock driver, ladder and encoder stay schematics. Note that signoff 1.6c labels these runs "on the schematic" in its tables, while each run's cells.spice holds the extracted slice. Schematic figures come from `signoff sim signoff/habix.toml BENCH --corner CORNER --schematic` on the same netlist. Mismatch rows are 30 fixed-seed samples at the typical corner at each temperature. signoff/pending lists every row that misses.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function: ramp code errors | 0 | 0 | 0 | 0 | met |
-| transitions: worst transition error | 0.3 LSB | 0.125 LSB | 0.0625 LSB | 0.3125 LSB | missed at ff_hot |
-| kickback: peak on VIN, seven slices | 5 mV | 56.9 mV | 33.7 mV | 81.1 mV | missed |
-| power at 200 MS/s (tt only) | 1 mW | 1.093 mW | | | missed |
-| decision_time at 1 mV, from CK at the slice | 2.0 ns | 0.873 ns | 1.658 ns | 0.621 ns | met |
-| noise, .noise estimate | 1 mV rms | 2.37 mV | 2.52 mV | 2.21 mV | missed |
-| offset_tap1 sigma at -40 / 27 / 85 C (tt) | 7 mV | 10.9 / 12.0 / 11.2 mV | | | missed |
-| offset_tap4 sigma at -40 / 27 / 85 C (tt) | 7 mV | 5.63 / 5.80 / 6.01 mV | | | met |
-| offset_tap7 sigma at -40 / 27 / 85 C (tt) | 7 mV | 8.27 / 8.42 / 8.64 mV | | | missed |
-| kickback_ratio, stretch (tt only) | at least 4 | 0.35 | | | missed |
-| model_agreement, sndr, encoder and flow rows | | | | | not built |
+| Row | Limit | View | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| function: ramp code errors | 0 | extracted | 0 | 0 | 0 | met |
+| | | schematic | 0 | 0 | 0 | met |
+| transitions: worst transition error | 0.3 LSB | extracted | 0.25 LSB | 0.25 LSB | 0.125 LSB | met |
+| | | schematic | 0.375 LSB | 0.4375 LSB | 0.125 LSB | missed |
+| kickback: peak on VIN, seven slices | 5 mV | extracted | 39.5 mV | 36.5 mV | 59.2 mV | missed |
+| | | schematic | 37.1 mV | 45.2 mV | 49.5 mV | missed |
+| power at 200 MS/s (tt only) | 1 mW | extracted | 2.28 mW | | | missed |
+| | | schematic | 1.058 mW | | | missed |
+| decision_time at 1 mV, from CK at the slice | 2.0 ns | extracted | 1.590 ns | no decision | 1.129 ns | missed |
+| | | schematic | 0.686 ns | 1.266 ns | 0.490 ns | met |
+| noise, .noise estimate on the comparator schematic | 1 mV rms | both | 0.83 mV | 0.63 mV | 0.45 mV | met |
+| offset_tap1 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 9.15 / 10.28 / 11.80 mV | | | missed |
+| | | schematic | 7.82 / 8.28 / 8.80 mV | | | missed |
+| offset_tap4 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 5.78 / 6.32 / 6.94 mV | | | met |
+| | | schematic | 7.31 / 7.93 / 8.51 mV | | | missed |
+| offset_tap7 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 6.00 / 5.98 / 6.79 mV | | | met |
+| | | schematic | 6.36 / 5.67 / 5.81 mV | | | met |
+| kickback_ratio, stretch (tt only) | at least 4 | extracted | 0.44 | | | missed |
+| | | schematic | 0.59 | | | missed |
+| model_agreement, sndr, encoder and flow rows | | | | | | not built |
 
-The whole sign-off took 23 minutes on 8 cores. The encoder's setup slack at ss_n40C_1v60 is +0.265 ns. This comes from OpenSTA on the synthesised netlist with THERM arriving 1.6 ns after the clock (`make sta`). It shows the timing is feasible and gates nothing.
+The noise row measures the comparator's own schematic by design, so its figures are the same in both views. The drawn slice itself passes DRC, LVS and extraction in `signoff run signoff/habix_slice.toml`, and its planted finger fault fails LVS as it must. Its decision time row waits for drawings of the clock driver and the ladder. The same run judges the drawn slice with their schematics, and that item misses at ss_cold, as the macro's row does. The layout is shown below, drawn from the GDS by layout/plot_layout.py.
+
+![habix_slice layout](doc/habix_slice_layout.png)
+
+The encoder's setup slack at ss_n40C_1v60 is +0.265 ns. This comes from OpenSTA on the synthesised netlist with THERM arriving 1.6 ns after the clock (`make sta`). It shows the timing is feasible and gates nothing.
 
 ## 4. Set-up and use
 
@@ -61,17 +74,19 @@ make test
 
 The project needs `signoff`, the project's sign-off tool, installed on PATH, with ngspice, Yosys (with read_slang) and OpenSTA, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Python packages (numpy, pytest) and any missing Debian tools, then calls `make test`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stand in signoff/pending, the run ends SIGNOFF OPEN.
 
-Other targets are `make sta` (OpenSTA on the synthesised encoder at ss_n40C_1v60) and `make kick-sweep` (one slice against VIN, `CORNER=tt` by default). `make crossings` runs the decision, one-slice kick and kickback benches once at each corner crossing, and `make crossings-ramp` adds the ramp. `make injection-compare` and `make injection-sweep` run the decision bench without the injection paths and with other path widths, on scratch copies under build/injection. None of these runs in CI, and their results are recorded in the sections Corner crossings and Injection paths of the documents in doc/.
+Other targets are `make sta` (OpenSTA on the synthesised encoder at ss_n40C_1v60) and `make kick-sweep` (one slice against VIN, `CORNER=tt` by default, `VIEW=--schematic` for the schematic of the drawn slice). `make crossings` runs the decision, one-slice kick and kickback benches once at each corner crossing, and `make crossings-ramp` adds the ramp. `make injection-compare` and `make injection-sweep` run the decision bench without the injection paths and with other path widths, on scratch copies under build/injection. None of these runs in CI, and their results are recorded in the sections Corner crossings and Injection paths of the documents in doc/.
 
 ## 5. Kickback of one slice against VIN
 
-One habix_slice, with the clock driver, its input through 1 kΩ into 1 pF and its reference input 10 mV above the input through 500 Ω into 2.4 pF, gives the peak disturbance below on its own input node. Cycles 3 to 8 are judged against the level 20 ps before each CLK edge. The run is `make kick-sweep` at tt on the schematic.
+One habix_slice, with the clock driver, its input through 1 kΩ into 1 pF and its reference input 10 mV above the input through 500 Ω into 2.4 pF, gives the peak disturbance below on its own input node. Cycles 3 to 8 are judged against the level 20 ps before each CLK edge. The runs are `make kick-sweep CORNER=CORNER VIEW=--schematic`, on the schematic.
 
 | VIN (V) | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 | 0.95 | 1.00 | 1.05 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| peak (mV) | 9.66 | 8.54 | 7.37 | 6.18 | 5.58 | 5.15 | 4.67 | 4.15 | 3.55 | 3.00 | 3.97 |
+| tt (mV) | 5.11 | 4.21 | 3.21 | 2.79 | 3.22 | 3.65 | 4.07 | 4.48 | 4.89 | 5.35 | 6.13 |
+| ss_cold (mV) | 1.93 | 1.67 | 2.10 | 2.56 | 3.00 | 3.43 | 3.93 | 4.81 | 5.67 | 6.53 | 7.35 |
+| ff_hot (mV) | 8.26 | 7.30 | 6.30 | 5.32 | 4.35 | 3.38 | 3.71 | 4.17 | 4.62 | 5.06 | 5.47 |
 
-The kick is largest at the low end, where the pMOS pair and its compensation devices hold the most channel charge. It has not been run at ss_cold or ff_hot yet.
+The kick follows the net channel charge of the two input pairs, which is linear in VIN and balances at one VIN only, near 0.70 V at tt, below 0.60 V at ss_cold and near 0.80 V at ff_hot. The budget is 0.7 mV a slice. doc/attempts/kickback.rst records the four designs that were measured against it.
 
 ## 6. Changes from the reference circuit
 
