@@ -106,3 +106,10 @@ R6     Not run: the kick sweep at ss_cold and       All run.                    
 R7     Finding 12 gave 20 mV at ss_cold where the   Finding 12 now gives the first cut's         this table.
        README and signoff/pending gave 34 mV.       33.7 mV with the run that made it.
 =====  ===========================================  ===========================================  =============================================
+
+The pMOS input pair departs from the plan, which kept it pfet_01v8_lvt because
+pfet_01v8 at 1 um length has a threshold near the gate drive at tap 1. At
+0.15 um the threshold is 0.90 V at ss and -40 C (Habix design notes and
+failures, Section 1), which leaves about 0.1 V of drive at tap 1 and 1.62 V,
+as the nMOS pair has there. The decision bench at ss_cold gives 1.27 ns on the
+schematic with it. The change keeps the topology and had no fresh review.

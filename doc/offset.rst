@@ -235,9 +235,9 @@ rss                                                      6.10            6.03   
 30 samples                                               8.28            7.93            5.67
 ==========  ==========================  ======  ==============  ==============  ==============
 
-The regular pMOS pair now decides alone at tap 4 as well as at tap 1, which is
-why tap 4 rose above 7 mV. The nominal trip points are -0.79, +0.07 and +1.55 mV. Past the pair, the
-rest at taps 1 and 4 is 2.0 and 1.8 mV rss. The 30-sample figures at taps 1 and 4 are 36 and 31 percent above
+The nominal trip points are -0.79, +0.07 and +1.55 mV. The regular pMOS pair
+now decides alone at tap 4 as well as at tap 1, which is why tap 4 rose above
+7 mV. Past the pair, the rest at taps 1 and 4 is 2.0 and 1.8 mV rss. The 30-sample figures at taps 1 and 4 are 36 and 31 percent above
 the rss, more than the lvt pair showed, so the kit's mismatch model gives the
 short regular pMOS device more variation than its threshold coefficient alone.
 On the drawn slice the same rows give 10.3, 6.3 and 6.0 mV at 27 C
