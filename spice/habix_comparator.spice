@@ -98,7 +98,8 @@ xm37  ln   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=
 
 * Tail equaliser. SP and SN float in reset near 0.95 V, where a regular pMOS
 * is off at ss_cold, and the drawn slice then kept 24 mV of the last decision
-* between them. The lvt device still conducts there.
+* between them. The lvt device still conducts there, at minimum width and at
+* 0.35 um, the shortest length of the lvt pMOS.
 xm38  sp   ck   sn   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------

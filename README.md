@@ -53,8 +53,8 @@ The table gives each row of the specification on the extracted slice beside the 
 | | | schematic | 7.31 / 7.93 / 8.51 mV | | | missed |
 | offset_tap7 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 6.00 / 5.98 / 6.79 mV | | | met |
 | | | schematic | 6.36 / 5.67 / 5.81 mV | | | met |
-| kickback_ratio, stretch (tt only) | at least 4 | extracted | 0.44 | | | missed |
-| | | schematic | 0.59 | | | missed |
+| kickback_ratio, stretch (tt only) | at least 4 | extracted | 0.45 | | | missed |
+| | | schematic | 0.61 | | | missed |
 | model_agreement, sndr, encoder and flow rows | | | | | | not built |
 
 The noise row measures the comparator's own schematic by design, so its figures are the same in both views. The drawn slice itself passes DRC, LVS and extraction in `signoff run signoff/habix_slice.toml`, and its planted finger fault fails LVS as it must. Its decision time row waits for drawings of the clock driver and the ladder. The same run judges the drawn slice with their schematics, and that item misses at ss_cold, as the macro's row does. The layout is shown below, drawn from the GDS by layout/plot_layout.py.
