@@ -213,6 +213,14 @@ schematic's figure, while scaling all wiring to a quarter did not. The latch
 nodes, RP1 and RN1 cost the most. The next drawing needs the latch wired
 locally with shared diffusion.
 
+3.12 nMOS-only comparator out of step
+-------------------------------------
+
+Stage 2N and the latch were resized in habix_comparator but not in
+habix_comparator_nmos, which must match it for the kickback_ratio row to
+compare like with like. The nine devices were copied across. The stretch row
+then gave 0.45 on the extracted slice and 0.61 on the schematic at tt.
+
 4. Rows still missed
 ====================
 
