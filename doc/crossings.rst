@@ -28,6 +28,9 @@ own and no rows, and it is kept out of signoff/ so that CI never runs it. The
 three sign-off corners are given beside the crossings for comparison, from
 ``signoff sim signoff/habix.toml BENCH --corner CORNER`` on the same netlist.
 
+Every run was repeated after the sizing for the drawn slice (Habix drawn
+slice decision time record, drawing D5), and the table gives those runs.
+
 Table 1.1. Figures at the corner crossings, schematic of the final netlist
 
 ==============  ===============  ========  ========  ========  ==========  ======
@@ -36,19 +39,19 @@ Corner          Process, VDD,    Decision  Kick,     Kick,     Transition  Code
                                  (ns)      slice     circuit   (LSB)
                                            (mV)      (mV)
 ==============  ===============  ========  ========  ========  ==========  ======
-ff_1v62_hot     ff, 1.62 V,      0.688     6.55      39.6      0.375       0
+ff_1v62_hot     ff, 1.62 V,      0.652     6.60      39.8      0.375       0
                 85 C, low
-ss_1v62_hot     ss, 1.62 V,      1.050     6.83      42.5      0.375       0
+ss_1v62_hot     ss, 1.62 V,      0.992     6.86      42.6      0.375       0
                 85 C, high
-ss_cold_rc_low  ss, 1.62 V,      1.268     7.35      45.2      0.375       0
+ss_cold_rc_low  ss, 1.62 V,      1.195     7.32      45.1      0.375       0
                 -40 C, low
-ff_hot_rc_high  ff, 1.98 V,      0.490     8.26      49.5      0.125       0
+ff_hot_rc_high  ff, 1.98 V,      0.458     8.24      49.3      0.125       0
                 85 C, high
-tt              tt, 1.8 V,       0.686     6.13      37.1      0.375       0
+tt              tt, 1.8 V,       0.641     6.17      37.3      0.375       0
                 27 C, typical
-ss_cold         ss, 1.62 V,      1.266     7.35      45.2      0.4375      0
+ss_cold         ss, 1.62 V,      1.195     7.32      45.1      0.4375      0
                 -40 C, high
-ff_hot          ff, 1.98 V,      0.490     8.26      49.5      0.125       0
+ff_hot          ff, 1.98 V,      0.458     8.24      49.3      0.125       0
                 85 C, low
 ==============  ===============  ========  ========  ========  ==========  ======
 
@@ -56,7 +59,7 @@ The three sign-off corners come from ``signoff sim signoff/habix.toml BENCH
 --corner CORNER --schematic`` on the same netlist.
 
 The decision time meets the specification's 2.0 ns at every crossing, and the
-slowest crossing, ss_cold_rc_low, is 2 ps slower than ss_cold. Every block
+slowest crossing, ss_cold_rc_low, equals ss_cold. Every block
 works at every crossing, and the ramp gives no code error anywhere.
 
 The kick of one slice misses the 0.7 mV a slice budget at every crossing, and
@@ -66,7 +69,7 @@ they equal ff_hot, at 0.55 V.
 
 The ramp misses the specification's 0.3 LSB transition error at three
 crossings and at tt and ss_cold. At each of them the worst transition is
-transition 7, at 1.011 V against 0.9875 V, where the nMOS pairs' charge pulls
+transition 7, at 1.011 V (1.015 V at ss_cold) against 0.9875 V, where the nMOS pairs' charge pulls
 VIN down during the decision. The fast crossing at 1.98 V meets it with
 0.125 LSB. These misses are the transitions row of signoff/pending, and no
 crossing adds a failure that the sign-off corners do not show.

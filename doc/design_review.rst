@@ -14,7 +14,7 @@ No.    Severity  Failing case                                 Fix               
                  VIN, so a 2.4 um2 nMOS pair leaves 5 fC to   pMOS pair kept for the drain swing, 0.7 fC   every corner; one-slice sweep (make
                  6 fC a slice at the range ends, 40 mV in     a slice budget.                              kick-sweep), README section 5. Still missed.
                  all.
-2      serious   At 1.62 V and -40 C the pMOS pair is off at  L of 1 um for the nMOS pair, thresholds     decision_time at taps 1, 4 and 7 at
+2      serious   At 1.62 V and -40 C the pMOS pair is off at  L of 1 um for the nMOS pair, thresholds      decision_time at taps 1, 4 and 7 at
                  tap 7 and the nMOS pair has about 0.1 V of   read first (doc/failures.rst, section 1),    ss_cold; ramp at ss_cold.
                  overdrive at tap 1.                          lvt pMOS in stage 2N, injection paths for
                                                               the low taps.
@@ -113,3 +113,13 @@ pfet_01v8 at 1 um length has a threshold near the gate drive at tap 1. At
 failures, Section 1), which leaves about 0.1 V of drive at tap 1 and 1.62 V,
 as the nMOS pair has there. The decision bench at ss_cold gives 1.27 ns on the
 schematic with it. The change keeps the topology and had no fresh review.
+
+The pMOS tail xm13 (4/0.15 um) was sized when the pair was 2.4 um of lvt
+device, with the note that it stays well above the pair's current. After the
+pair became 14 um of regular device this was checked on the extracted slice at
+tap 1 with a scratch probe of the decision testbench. At ss_cold TP rises to
+within 50 mV of VDD while RP1 rises, so the pair sets the current there; at tt
+TP sits about 0.2 V and at ff_hot about 0.4 V below VDD, so at those corners
+the tail shares the limit. The note beside xm13 now says so. The nMOS tail xm3
+holds TN within about 50 mV of VSS at tap 7 at tt and ff_hot, as its note
+says.

@@ -1,6 +1,6 @@
-==============================
+===============================
 Habix design notes and failures
-==============================
+===============================
 
 1. Input device thresholds
 ==========================
@@ -221,6 +221,31 @@ habix_comparator_nmos, which must match it for the kickback_ratio row to
 compare like with like. The nine devices were copied across. The stretch row
 then gave 0.45 on the extracted slice and 0.61 on the schematic at tt.
 
+3.13 Shields taken out of the latch channel
+-------------------------------------------
+
+To cut power, a drawing took the vss shields out of channels b and c, so the
+latch nodes lay beside RP and RN on one side and FP1 on the other. On the
+extraction the tap 4 offset rose from 5.8 to 6.9 mV to 9.7 to 12.2 mV, the
+ramp at ss_cold gave 2 code errors and the transitions at ff_hot 0.375 LSB.
+The cause was not broken down further. The shields were kept, and only the
+track order of channel a, which holds no latch node, was changed (Habix power
+record, P5 and P6).
+
+3.14 Faster preamplifiers see more of the kick
+----------------------------------------------
+
+A drawing with shared drains in the pMOS quad, and a sizing for speed on top
+of it, moved the transitions at tt and ss_cold from 0.25 to 0.3125 LSB, one
+ramp step past the row. The errors grow with VIN, from -3.9 mV at the first
+transition to +19.5 mV at the seventh at tt, as the kick on VIN does. VIN
+settles through 1 kOhm into 1 pF with a 1 ns time constant, so a preamplifier
+that integrates sooner after the edge sees more of the kick. Without the shared
+drains and the doubled output chain the rest of the sizing gave 0.25, 0.25
+and 0.125 LSB, and with channel a reordered for power 0.188, 0.188 and
+0.125 LSB, which is the final design (Habix drawn slice decision time record,
+Sections 5 and 6).
+
 4. Rows still missed
 ====================
 
@@ -232,17 +257,22 @@ figures from ``signoff sim signoff/habix.toml BENCH --corner CORNER
 =================  ==================  ==========================================
 Row                Figure              Cause as far as found
 =================  ==================  ==========================================
-kickback           59.2 mV, ff_hot,    Net channel charge of the input pairs,
+kickback           62.4 mV, ff_hot,    Net channel charge of the input pairs,
                    extracted           linear in VIN, and a skew floor near
                                        3 mV a slice (doc/attempts/kickback.rst).
-power              2.28 mW, tt,        The drawn slice's wiring, about 260 fF a
-                   extracted           slice, swings every cycle. 1.058 mW on
-                                       the schematic.
-decision_time      no decision at      The latch nodes carry about 10 fF of
-                   ss_cold, extracted  wiring against about 7 fF of their own
-                                       devices, so 1 mV does not resolve within
-                                       the half cycle. 1.27 ns on the schematic.
-offset_tap1        11.8 mV, 85 C,      The pMOS pair decides alone at tap 1. The
-                   extracted           drawn slice adds 1.5 to 3 mV over the
-                                       schematic's 8.8 mV, not yet broken down.
+power              2.336 mW, tt,       The circuit takes 1.197 mW on the
+                   extracted           schematic, and the drawn slice's wiring
+                                       adds about 220 fF a slice of switched
+                                       capacitance (doc/attempts/power.rst).
+decision_time      no decision at      At 1.62 V and -40 C the pMOS pair has
+                   ss_cold, extracted  0.1 V of drive at tap 1, the nMOS path is
+                                       slow at tap 4, and the wiring and the SR
+                                       latch chain add the rest. 1.195 ns on the
+                                       schematic
+                                       (doc/attempts/decision_extracted.rst).
+offset_tap1        7.39 mV, 85 C,      The pMOS pair decides alone at tap 1 and
+                   extracted           gives 5.75 mV rss; the figure is within
+                                       the 13 percent spread of a 30-sample
+                                       sigma of the limit
+                                       (doc/attempts/offset_tap1.rst).
 =================  ==================  ==========================================

@@ -14,7 +14,10 @@ its path open longer by twice the skew between the sides, and that path pulls
 its latch node down. The four devices are kept at one width, and the width is
 tuned at ss_cold, where the decision is slowest.
 
-Every figure in this section is from the schematic. Decision times come from
+Every figure in this section is from the schematic of the netlist of its
+time, with the lvt pMOS input pair and before the later sizing of stage 2,
+the latch and the drawn slice. The tables were not run again on the final
+netlist. Decision times come from
 the decision bench, which times the slice output from CK at 1 mV past each
 trip point, after one decision 2 mV on the other side. Trip points are given
 against the ideal tap voltage, without mismatch. Runs with other path widths or

@@ -207,11 +207,11 @@ in stage 2N raises the tap 7 offset (Section 2).
 The pMOS pair was then replaced by pfet_01v8 at 14/0.15 um, to cut the kick
 that broke the ramp at ff_hot (Habix design notes and failures, Section 3.1),
 and the latch precharge and tail equaliser were changed against the memory of
-the drawn slice. The table below is the final netlist on the schematic. The
+the drawn slice. The table below is that netlist on the schematic. The
 breakdown is from ``signoff sim bench/design/breakdown.toml breakdown --corner
 tt`` and the 30-sample figure from ``signoff sim signoff/habix.toml offset
 --corner tt --samples 30 --schematic`` at 27 C, both run on a scratch copy of
-the final netlist. Devices with a share under 0.3 mV at every tap are summed
+that netlist. Devices with a share under 0.3 mV at every tap are summed
 under "others".
 
 ==========  ==========================  ======  ==============  ==============  ==============
@@ -243,3 +243,37 @@ short regular pMOS device more variation than its threshold coefficient alone.
 On the drawn slice the same rows give 10.3, 6.3 and 6.0 mV at 27 C
 (``signoff run signoff/habix.toml``), so the extraction moves tap 1 up and
 tap 4 down, which has not yet been broken down.
+
+1.4 Sized for the drawn slice
+-----------------------------
+
+Stage 2N, stage 2P, the FP1B inverters' pMOS, the latch pair and its pMOS
+path tails were then widened for the drawn slice's wiring (Habix drawn slice
+decision time record, drawing D5). The breakdown below is from ``make
+offset-breakdown`` run on a scratch copy of the final netlist (schematic, tt,
+27 C); the 30-sample figures are from ``signoff sim signoff/habix.toml offset
+--corner tt --samples 30 --schematic`` on the same copy.
+
+==========  ==========================  ======  ==============  ==============  ==============
+Device      Model, W/L (um)             Sigma   Tap 1           Tap 4           Tap 7
+                                        (mV)    gain   share    gain   share    gain   share
+==========  ==========================  ======  ==============  ==============  ==============
+xm11        pfet_01v8, 14/0.15          4.0     -1.008   4.07   -1.008   4.07   -0.020   0.08
+xm12        pfet_01v8, 14/0.15          4.0     +1.004   4.06   +1.008   4.07   +0.020   0.08
+xm1         nfet_01v8_lvt, 2.4/1        3.5     +0.004   0.01   +0.008   0.03   -0.980   3.45
+xm2         nfet_01v8_lvt, 2.4/1        3.5     -0.004   0.01   -0.008   0.03   +0.988   3.48
+xm6         pfet_01v8, 3.75/0.2         6.8     +0.000   0.00   +0.000   0.00   +0.164   1.11
+xm7         pfet_01v8, 3.75/0.2         6.8     +0.000   0.00   +0.000   0.00   -0.164   1.11
+xm16        nfet_01v8, 2/0.15           6.1     +0.156   0.96   +0.156   0.96   +0.000   0.00
+xm17        nfet_01v8, 2/0.15           6.1     -0.160   0.98   -0.156   0.96   +0.000   0.00
+rss                                                      6.00            5.96            5.21
+30 samples                                               6.98            6.81            5.51
+==========  ==========================  ======  ==============  ==============  ==============
+
+The pMOS pair still decides alone at taps 1 and 4, and the rest of the
+comparator adds 1.7 mV rss at tap 1 against 2.0 mV before. The 30-sample
+figures at 27 C are 16 and 14 percent above the rss at taps 1 and 4, against
+36 and 31 percent in Section 1.3, so the sizing removed most of what the
+breakdown does not see. On the drawn slice the offset rows give 6.69 / 7.005 /
+7.39 mV at tap 1, 5.27 / 5.50 / 5.90 mV at tap 4 and 6.24 / 5.52 / 3.38 mV at
+tap 7 at -40 / 27 / 85 C (``signoff run signoff/habix.toml``).

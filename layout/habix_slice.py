@@ -158,12 +158,17 @@ DUMMIES = {
 # Tracks of each channel from the bottom row up. Nets on one track are the left
 # and right halves of mirror pairs. A pair whose nets both cross the axis
 # takes two tracks between vss shields, so each net sees its partner on one side
-# and a shield on the other, and no third net sees one side only.
+# and a shield on the other, and no third net sees one side only. In channel a
+# no two nets that move in opposite directions at the CK edge lie side by side
+# (CK beside CKB, CKB beside TP), since a capacitor between them swings twice
+# the supply; moving CKB down beside TN cut the macro's power by about 0.2 mW
+# (Habix power record, P6). FP1B and FN1B take a track of their own because the
+# 2 um pMOS of their inverters puts their pins beside those of LPB and LNB.
 TRACKS = {
-    "a": ["tn", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "ck", "ckb", "tp", "rn rp", "vss",
+    "a": ["tn", "ckb", "vss", "fp", "fn", "vss", "inp", "inn", "vss", "ck", "tp", "rn rp", "vss",
           "rp1", "rn1", "vss"],
     "b": ["ck", "rp1 rn1", "rn rp", "vss", "lp", "ln", "vss", "fp1", "fn1", "vss", "sp sn",
-          "lpb lnb fp1b fn1b"],
+          "fp1b fn1b", "lpb lnb"],
     "c": ["lpb lnb", "outp outn", "set_x reset_x", "vss", "q", "qb", "vss", "out dummy"],
 }
 

@@ -24,11 +24,13 @@ xm39  tn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * ------------------------------------------------------------------------------
 * Regular threshold, so FP falls further before RP moves, which raises the
 * preamplifier gain and its integrating charge. 0.75 um2 a device cuts this
-* stage's share of the tap 7 offset from 3.9 to 2.2 mV rss. A longer device
-* trips later still, and at tap 7 the pair then nears its linear region and the
-* share rises again.
-xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5  l=0.3  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5  l=0.3  ad=0.725 as=0.725 pd=5.58 ps=5.58
+* stage's share of the tap 7 offset from 3.9 to 2.2 mV rss. At 0.2 um rather
+* than 2.5/0.3 um, with the same area, RP rises about 0.1 ns sooner at tap 4
+* and ss_cold on the drawn slice, and tap 1's 30-sample sigma fell from 10.3
+* to 8.0 mV at 27 C (scratch runs, Habix tap 1 offset record). A longer device
+* trips later still, and at tap 7 the pair then nears its linear region.
+xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75  l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
+xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75  l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
 * Discharge in reset. Long, so it cannot draw much current from xm6 while FP
 * is still rising, which cost about 4 uW a slice.
 xm8   rp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,7 +46,11 @@ xm9   rn   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as
 * lvt pair's charge broke the ramp at ff_hot.
 xm11  rp1  inp  tp   vdd  sky130_fd_pr__pfet_01v8     w=14   l=0.15 ad=4.06  as=4.06  pd=28.58 ps=28.58
 xm12  rn1  inn  tp   vdd  sky130_fd_pr__pfet_01v8     w=14   l=0.15 ad=4.06  as=4.06  pd=28.58 ps=28.58
-* tail well above the pair's current, as in stage 1N
+* Tail. At ss_cold, where the pair is weakest, TP rises to within 50 mV of VDD
+* and the pair sets the current. At tt TP sits about 0.2 V and at ff_hot about
+* 0.4 V below VDD while RP1 rises, so there the tail shares the limit, which
+* holds the pair's charge down at the fast corner (tap 1, extracted slice,
+* scratch probe of the decision testbench).
 xm13  tp   ckb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 * Discharge in reset. Their release sets where RP1 and RN1 start, so they are
 * doubled in length, which cuts their share of the tap 1 offset from 2.3 to
@@ -57,39 +63,47 @@ xm48  tp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * ------------------------------------------------------------------------------
 * Stage 2P: RP1 and RN1 turn FP1 and FN1 down
 * ------------------------------------------------------------------------------
-* Regular threshold and longer, so RP1 rises further before FP1 falls. Their
-* share of the tap 1 offset drops from 3.6 to 1.5 mV rss.
-xm16  fp1  rp1  vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.2  ad=0.29  as=0.29  pd=2.58 ps=2.58
-xm17  fn1  rn1  vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.2  ad=0.29  as=0.29  pd=2.58 ps=2.58
+* Regular threshold, so RP1 rises further before FP1 falls. 0.3 um2 a device,
+* against 3.6 mV rss of tap 1 offset at 0.15 um2 lvt. Twice the width of the
+* 1/0.2 um device it replaces, so FP1 falls sooner into the drawn slice's
+* wiring: with xm21 and xm23 doubled, the latch decides 0.15 ns sooner at tap 1
+* and ss_cold (scratch probe of the extracted slice).
+xm16  fp1  rp1  vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58
+xm17  fn1  rn1  vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58
 * precharge, weak to limit the current through xm16 while RP1 resets
 xm18  fp1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm19  fn1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* falling nodes inverted for the latch tails, minimum nMOS and a 1 um pMOS for
-* a fast rising edge
+* falling nodes inverted for the latch tails, minimum nMOS and a 2 um pMOS for
+* a fast rising edge into xm34 and xm35
 xm20  fp1b fp1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm21  fp1b fp1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm21  fp1b fp1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xm22  fn1b fn1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm23  fn1b fn1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm23  fn1b fn1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
 * Cross-coupled pair on the latch nodes LP and LN, sources released only by a
-* preamplifier path. 0.24 um2 a device, which with the nMOS path tails cuts
-* the latch's share of the tap 7 offset from 1.8 to 1.0 mV rss.
-xm24  lp   ln   sp   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
-xm25  ln   lp   sn   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
+* preamplifier path. At 0.24 um2 a device, with the nMOS path tails, the
+* latch's share of the tap 7 offset fell from 1.8 to 1.0 mV rss. 2.4 um wide,
+* so it regenerates faster into the drawn slice's wiring, about 0.05 ns at
+* ss_cold (scratch probe of the extracted slice).
+xm24  lp   ln   sp   vss  sky130_fd_pr__nfet_01v8     w=2.4  l=0.2  ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm25  ln   lp   sn   vss  sky130_fd_pr__nfet_01v8     w=2.4  l=0.2  ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm26  lp   ln   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm27  ln   lp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* nMOS path tails, sized as the cross-coupled nMOS for the same reason
+* nMOS path tails at 0.24 um2 a device for the tap 7 offset, as above. They
+* were not widened with the cross-coupled nMOS.
 xm28  sn   rp   vss  vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
 xm33  sp   rn   vss  vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
 * pMOS path tails, so regeneration can start where the nMOS pair is weak. At
-* minimum length they add under 0.2 mV at tap 1.
-xm34  sn   fn1b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xm35  sp   fp1b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* minimum length they add under 0.2 mV at tap 1. 2 um wide, so SP and SN fall
+* about 0.05 ns sooner at ss_cold once FP1B rises (scratch probe of the
+* extracted slice).
+xm34  sn   fn1b vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xm35  sp   fp1b vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * Precharge high, so the SR latch holds through reset. At 0.5 um the drawn
 * slice kept 4 mV of the last decision on LP and LN at ss_cold.

@@ -20,16 +20,16 @@ xm39  tn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * ------------------------------------------------------------------------------
 * Stage 2N
 * ------------------------------------------------------------------------------
-xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5  l=0.3  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5  l=0.3  ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75  l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
+xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75  l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
 xm8   rp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9   rn   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
-xm24  lp   ln   sp   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
-xm25  ln   lp   sn   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm24  lp   ln   sp   vss  sky130_fd_pr__nfet_01v8     w=2.4  l=0.2  ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm25  ln   lp   sn   vss  sky130_fd_pr__nfet_01v8     w=2.4  l=0.2  ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm26  lp   ln   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm27  ln   lp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm28  sn   rp   vss  vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.2  ad=0.348 as=0.348 pd=2.98 ps=2.98

@@ -1,6 +1,6 @@
-===========================
+============================
 Habix kickback design record
-===========================
+============================
 
 The kickback row asks for at most 5 mV of peak disturbance on VIN, with seven
 slices on the 1 kOhm and 1 pF DAC node, at every corner. Habix architecture, Section 5, budgets
@@ -58,10 +58,10 @@ leaves reset, relaxes with the 1 ns time constant of the source, and steps down 
 the comparator resets. A step, not a spike, is the signature of net channel
 charge. Once FP and FN have fallen and RP1 and RN1 have risen, the nMOS input
 device sits with source and drain at VSS and the pMOS device with both at VDD.
-Their channels then hold Cn (VIN - Vthn) and Cp (VDD - VIN - |Vthp|) of
+Their channels then hold Cn (VIN - Vthn) and Cp (VDD - VIN - \|Vthp\|) of
 opposite sign, so the net charge is linear in VIN with a slope of
 -(Cn + Cp). The sweep fits about 34 fC/V at tt through zero near 0.86 V. The
-zero moves with VDD - |Vthp| to near 0.65 V at ss_cold and beyond 1.05 V at
+zero moves with VDD - \|Vthp\| to near 0.65 V at ss_cold and beyond 1.05 V at
 ff_hot, which is why the worst VIN changes sides between those corners.
 
 Near the zero, about 3 mV remains at tt. It is the skew between the two
@@ -263,3 +263,10 @@ against 5 mV, so the kickback row stays in signoff/pending with those figures.
 The residual is the charge slope of section 2, now set by the nMOS pair at the
 high end and by the pMOS pair at ff_hot and the low end, plus a skew floor of
 about 3 mV near the balance point.
+
+The sizing made later for the drawn slice (Habix drawn slice decision time
+record, drawing D5) left the kick almost where A4 put it: the one-slice worst
+is 6.2, 7.3 and 8.2 mV at tt, ss_cold and ff_hot and the whole circuit 37.3,
+45.1 and 49.3 mV on the schematic (``make kick-sweep CORNER=CORNER
+VIEW=--schematic`` and the kickback bench with ``--schematic``), and 41.7,
+33.4 and 62.4 mV on the extracted slice (``signoff run signoff/habix.toml``).

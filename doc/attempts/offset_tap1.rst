@@ -36,7 +36,26 @@ O4    pMOS pair as pfet_01v8 14/0.15 um on O1,    7.82 / 8.28 / 8.80    tap 4 7.
       with the latch precharge and equaliser                            1.058 mW; decision at ss_cold 1.27 ns;
       changed for the drawn slice (final)                               on the drawn slice tap 1 is 9.15 / 10.28
                                                                         / 11.80 mV and tap 4 is met
+O5    Drawing D4 of the drawn slice decision      5.38 / 5.82 / 6.39    met; transitions 0.3125 LSB at tt and
+      time record: shared-drain pMOS quad,        (extracted)           ss_cold; power 2.535 mW; kickback 40.3 /
+      stage 2N 3.75/0.2 um, stage 2P 2/0.15 um,                         42.8 / 52.8 mV; not kept
+      latch pair 2.4/0.2 um, pMOS path tails
+      and FP1B inverters' pMOS 2 um, output
+      chain doubled
+O6    O4 drawn (D3) with stage 2N at 3.75/0.2 um  8.0 at 27 C only      tap 4 8.08 mV and tap 7 5.97 mV at 27 C;
+      alone                                       (extracted)           only the 27 C offset run was made
+O7    O5's sizing without the shared drains and   6.63 / 6.92 / 7.28    transitions 0.25 / 0.25 / 0.125 LSB;
+      the output chain, on D3                     (extracted)           tap 4 5.20 / 5.44 / 5.81 mV; power
+                                                                        2.537 mW
+O8    O7 with channel a reordered for power       6.69 / 7.005 / 7.39   transitions 0.188 / 0.188 / 0.125 LSB;
+      (drawing D5, final)                         (extracted)           tap 4 5.27 / 5.50 / 5.90 mV; tap 7 6.24
+                                                                        / 5.52 / 3.38 mV; power 2.336 mW;
+                                                                        kickback 41.7 / 33.4 / 62.4 mV
 ====  ==========================================  ====================  ==========================================
+
+O5 to O8 were drawn with layout/habix_slice.py on scratch copies and run on
+the extraction, O5, O7 and O8 with ``signoff run signoff/habix.toml``, O6
+with the offset bench at 27 C alone. CI repeats O8.
 
 2. Analysis
 ===========
@@ -52,3 +71,24 @@ the tap 1 decision, which the nMOS pair's 0.1 V of overdrive at tap 1 and
 ss_cold does not allow in this architecture. The row stays in signoff/pending
 with the drawn slice's 11.8 mV, and the drawn slice's extra 1.5 to 3 mV is
 still to be broken down on the extraction.
+
+O6 shows where most of the gain of O5 to O8 comes from. Stage 2N at 0.2 um
+trips earlier than at 0.3 um with the same area, and tap 1 fell from 10.3 to
+8.0 mV at 27 C with nothing else changed. The wider stage 2P, latch pair and pMOS path tails
+brought tap 1 to 6.9 mV at 27 C (O7). The breakdown of the final sizing
+(``make offset-breakdown`` on a scratch copy, schematic, tt, 27 C; doc/offset.rst,
+Section 1.4) still gives the nMOS pair no share at tap 1 (sensitivity 0.004)
+and an rss of 6.00 mV against 6.10 mV before. What fell is the excess of the
+30-sample figure over the rss, from 36 to 16 percent at 27 C on the schematic
+(8.28 to 6.98 mV), which a breakdown of threshold shifts one device at a time
+does not resolve.
+
+A 30-sample sigma has a spread of its own of about 13 percent (one standard
+deviation, the square root of 1 / (2 x 29)), so O7's 7.28 mV and O8's 7.39 mV
+at 85 C, and O8's 7.005 mV at 27 C, do not differ from 7 mV by more than that
+spread. Nor does a sample keep its mismatch from one drawing to the next:
+sample 30 at tap 4 and 85 C gave -21.8 mV on the drawing of P7 in the Habix
+power record and -0.05 mV on that of P6, which differ only in the quad's
+drawing and in the order of channel a's tracks. The row judges the 30 fixed-seed samples as they fall. It stays in
+signoff/pending with O8's 7.39 mV, the final design; O5 met it but missed the
+transitions row.

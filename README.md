@@ -32,28 +32,28 @@ The macro pins are listed below. Slice k compares VIN with TAPk and drives THERM
 
 ## 3. Results
 
-The table gives each row of the specification on the extracted slice beside the schematic. Extracted figures come from `make test` (`signoff run signoff/habix.toml`) on a clean clone of this commit, in which every bench that holds habix_slice simulates its drawn layout with extracted capacitance, and the clock driver, ladder and encoder stay schematics. Note that signoff 1.6c labels these runs "on the schematic" in its tables, while each run's cells.spice holds the extracted slice. Schematic figures come from `signoff sim signoff/habix.toml BENCH --corner CORNER --schematic` on the same netlist. Mismatch rows are 30 fixed-seed samples at the typical corner at each temperature. signoff/pending lists every row that misses.
+The table gives each row of the specification on the extracted slice beside the schematic. Extracted figures come from `make test` (`signoff run signoff/habix.toml`) on a clean clone of this commit, in which every bench that holds habix_slice simulates its drawn layout with extracted capacitance, and the clock driver, ladder and encoder stay schematics. Note that signoff 1.6c labels these runs "on the schematic" in its tables, while each run's cells.spice holds the extracted slice. Schematic figures come from `signoff sim signoff/habix.toml BENCH --corner CORNER --schematic` on the same netlist. Mismatch rows are 30 fixed-seed samples at the typical corner at each temperature. A 30-sample sigma has a spread of its own of about 13 percent, and a sample does not keep its mismatch from one drawing to the next, so offset_tap1's 7.005 and 7.39 mV do not differ from 7 mV by more than that spread (doc/attempts/offset_tap1.rst). signoff/pending lists every row that misses.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | function: ramp code errors | 0 | extracted | 0 | 0 | 0 | met |
 | | | schematic | 0 | 0 | 0 | met |
-| transitions: worst transition error | 0.3 LSB | extracted | 0.25 LSB | 0.25 LSB | 0.125 LSB | met |
+| transitions: worst transition error | 0.3 LSB | extracted | 0.1875 LSB | 0.1875 LSB | 0.125 LSB | met |
 | | | schematic | 0.375 LSB | 0.4375 LSB | 0.125 LSB | missed |
-| kickback: peak on VIN, seven slices | 5 mV | extracted | 39.5 mV | 36.5 mV | 59.2 mV | missed |
-| | | schematic | 37.1 mV | 45.2 mV | 49.5 mV | missed |
-| power at 200 MS/s (tt only) | 1 mW | extracted | 2.28 mW | | | missed |
-| | | schematic | 1.058 mW | | | missed |
-| decision_time at 1 mV, from CK at the slice | 2.0 ns | extracted | 1.590 ns | no decision | 1.129 ns | missed |
-| | | schematic | 0.686 ns | 1.266 ns | 0.490 ns | met |
-| noise, .noise estimate on the comparator schematic | 1 mV rms | both | 0.83 mV | 0.63 mV | 0.45 mV | met |
-| offset_tap1 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 9.15 / 10.28 / 11.80 mV | | | missed |
-| | | schematic | 7.82 / 8.28 / 8.80 mV | | | missed |
-| offset_tap4 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 5.78 / 6.32 / 6.94 mV | | | met |
-| | | schematic | 7.31 / 7.93 / 8.51 mV | | | missed |
-| offset_tap7 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 6.00 / 5.98 / 6.79 mV | | | met |
-| | | schematic | 6.36 / 5.67 / 5.81 mV | | | met |
-| kickback_ratio, stretch (tt only) | at least 4 | extracted | 0.45 | | | missed |
+| kickback: peak on VIN, seven slices | 5 mV | extracted | 41.7 mV | 33.4 mV | 62.4 mV | missed |
+| | | schematic | 37.3 mV | 45.1 mV | 49.3 mV | missed |
+| power at 200 MS/s (tt only) | 1 mW | extracted | 2.336 mW | | | missed |
+| | | schematic | 1.197 mW | | | missed |
+| decision_time at 1 mV, from CK at the slice | 2.0 ns | extracted | 1.472 ns | no decision | 0.997 ns | missed |
+| | | schematic | 0.641 ns | 1.195 ns | 0.458 ns | met |
+| noise, .noise estimate on the comparator schematic | 1 mV rms | both | 0.87 mV | 0.67 mV | 0.48 mV | met |
+| offset_tap1 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 6.69 / 7.005 / 7.39 mV | | | missed |
+| | | schematic | 7.04 / 6.98 / 7.18 mV | | | missed |
+| offset_tap4 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 5.27 / 5.50 / 5.90 mV | | | met |
+| | | schematic | 6.53 / 6.81 / 7.01 mV | | | missed |
+| offset_tap7 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 6.24 / 5.52 / 3.38 mV | | | met |
+| | | schematic | 5.64 / 5.51 / 4.93 mV | | | met |
+| kickback_ratio, stretch (tt only) | at least 4 | extracted | 0.43 | | | missed |
 | | | schematic | 0.61 | | | missed |
 | model_agreement, sndr, encoder and flow rows | | | | | | not built |
 
@@ -80,13 +80,13 @@ Other targets are `make sta` (OpenSTA on the synthesised encoder at ss_n40C_1v60
 
 ## 5. Kickback of one slice against VIN
 
-One habix_slice, with the clock driver, its input through 1 kΩ into 1 pF and its reference input 10 mV above the input through 500 Ω into 2.4 pF, gives the peak disturbance below on its own input node. Cycles 3 to 8 are judged against the level 20 ps before each CLK edge. The runs are `make kick-sweep CORNER=CORNER VIEW=--schematic`, on the schematic.
+One habix_slice, with the clock driver, its input through 1 kΩ into 1 pF and its reference input 10 mV above the input through 500 Ω into 2.4 pF, gives the peak disturbance below on its own input node. Cycles 3 to 8 are judged against the level 20 ps before each CLK edge. The runs are `make kick-sweep CORNER=CORNER VIEW=--schematic`, on the schematic of the final netlist.
 
 | VIN (V) | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 | 0.95 | 1.00 | 1.05 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (mV) | 5.11 | 4.21 | 3.21 | 2.79 | 3.22 | 3.65 | 4.07 | 4.48 | 4.89 | 5.35 | 6.13 |
-| ss_cold (mV) | 1.93 | 1.67 | 2.10 | 2.56 | 3.00 | 3.43 | 3.93 | 4.81 | 5.67 | 6.53 | 7.35 |
-| ff_hot (mV) | 8.26 | 7.30 | 6.30 | 5.32 | 4.35 | 3.38 | 3.71 | 4.17 | 4.62 | 5.06 | 5.47 |
+| tt (mV) | 5.09 | 4.20 | 3.21 | 2.79 | 3.22 | 3.65 | 4.07 | 4.48 | 4.89 | 5.35 | 6.17 |
+| ss_cold (mV) | 1.87 | 1.66 | 2.09 | 2.56 | 2.99 | 3.42 | 3.94 | 4.84 | 5.70 | 6.52 | 7.32 |
+| ff_hot (mV) | 8.24 | 7.29 | 6.32 | 5.35 | 4.40 | 3.45 | 3.71 | 4.18 | 4.62 | 5.06 | 5.47 |
 
 The kick follows the net channel charge of the two input pairs, which is linear in VIN and balances at one VIN only, near 0.70 V at tt, below 0.60 V at ss_cold and near 0.80 V at ff_hot. The budget is 0.7 mV a slice. doc/attempts/kickback.rst records the four designs that were measured against it.
 
@@ -103,7 +103,8 @@ The comparator keeps the six parts of the reference circuit: the nMOS and pMOS p
 | Latch tails driven by the inverted FP1 and FN1 beside those driven by RP and RN | The pMOS path can start regeneration at the low taps, where the nMOS pair is weak. |
 | Two inverters between each latch node and its output | The SR latch loads its inputs by the state it holds, which gave 1.1 mV of hysteresis at tap 7. |
 | An lvt equaliser between the latch tails in reset | The floating tails sit near 0.95 V in reset, where a regular pMOS is off at ss_cold, and the drawn slice then kept 24 mV of the last decision. |
-| nfet_01v8_lvt input pair at L = 1 um, regular pfet_01v8 in stage 2N at L = 0.3 um | Headroom at 1.62 V and -40 C for the input pair. Stage 2N trips later than an lvt stage would, which gives the nMOS preamplifier more gain against the latch offset. |
+| nfet_01v8_lvt input pair at L = 1 um, regular pfet_01v8 in stage 2N at 3.75/0.2 um | Headroom at 1.62 V and -40 C for the input pair. Stage 2N trips later than an lvt stage would, which gives the nMOS preamplifier more gain against the latch offset. At 0.2 um rather than 0.3 um, with the same area, it trips soon enough that tap 1's offset fell from 10.3 to 8.0 mV at 27 C on the drawn slice. |
+| Stage 2P, the latch pair and the pMOS path tails wider than the schematic alone needs | The drawn slice's wiring slows the decision at ss_cold; the wider devices win back 0.1 to 0.3 ns there in a scratch probe, and 0.12 ns at tt, though ss_cold still misses (doc/attempts/decision_extracted.rst). |
 
 ## 7. Files
 
