@@ -61,7 +61,7 @@ The noise row measures the comparator's own schematic by design, so its figures 
 
 ![habix_slice layout](doc/habix_slice_layout.png)
 
-On a clean clone with an empty HOME, `.ci/run` (pytest and both configurations) took 544 s to 580 s on 8 cores in the runs made for this change.
+On a clean clone with an empty HOME, `.ci/run` (pytest and both configurations) took 553 s on 8 cores in the run made for this change.
 
 The encoder's setup slack at ss_n40C_1v60 is +0.265 ns. This comes from OpenSTA on the synthesised netlist with THERM arriving 1.6 ns after the clock (`make sta`). It shows the timing is feasible and gates nothing.
 
