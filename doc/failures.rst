@@ -246,6 +246,16 @@ and 0.125 LSB, and with channel a reordered for power 0.188, 0.188 and
 0.125 LSB, which is the final design (Habix drawn slice decision time record,
 Sections 5 and 6).
 
+3.15 Planted fault patches out of step
+--------------------------------------
+
+The comment beside xm13 was rewritten and the layout script grew, so the
+patches of fault_preamp_phase and fault_layout_finger no longer matched their
+files exactly: patch applied the first with fuzz and the second with an
+offset, and both faults were still caught only because of that. Both patches
+were made again from the current files with the same change, and each now
+applies exactly (``patch --dry-run -p1``).
+
 4. Rows still missed
 ====================
 

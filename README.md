@@ -103,8 +103,8 @@ The comparator keeps the six parts of the reference circuit: the nMOS and pMOS p
 | Latch tails driven by the inverted FP1 and FN1 beside those driven by RP and RN | The pMOS path can start regeneration at the low taps, where the nMOS pair is weak. |
 | Two inverters between each latch node and its output | The SR latch loads its inputs by the state it holds, which gave 1.1 mV of hysteresis at tap 7. |
 | An lvt equaliser between the latch tails in reset | The floating tails sit near 0.95 V in reset, where a regular pMOS is off at ss_cold, and the drawn slice then kept 24 mV of the last decision. |
-| nfet_01v8_lvt input pair at L = 1 um, regular pfet_01v8 in stage 2N at 3.75/0.2 um | Headroom at 1.62 V and -40 C for the input pair. Stage 2N trips later than an lvt stage would, which gives the nMOS preamplifier more gain against the latch offset. At 0.2 um rather than 0.3 um, with the same area, it trips soon enough that tap 1's offset fell from 10.3 to 8.0 mV at 27 C on the drawn slice. |
-| Stage 2P, the latch pair and the pMOS path tails wider than the schematic alone needs | The drawn slice's wiring slows the decision at ss_cold; the wider devices win back 0.1 to 0.3 ns there in a scratch probe, and 0.12 ns at tt, though ss_cold still misses (doc/attempts/decision_extracted.rst). |
+| nfet_01v8_lvt input pair at L = 1 um, regular pfet_01v8 in stage 2N at 3.75/0.2 um | Headroom at 1.62 V and -40 C for the input pair. Stage 2N trips later than an lvt stage would, which gives the nMOS preamplifier more gain against the latch offset. At 0.2 um rather than 0.3 um, with the same area, it trips soon enough that tap 1's offset fell from 10.3 to 8.0 mV at 27 C on the extracted slice, in a scratch run on a copy with that change alone. |
+| Stage 2P, the latch pair and the pMOS path tails wider than the schematic alone needs | The drawn slice's wiring slows the decision at ss_cold; the wider devices win back 0.1 to 0.3 ns there in a scratch probe of the extracted slice, and 0.12 ns at tt in `signoff run signoff/habix.toml`, though ss_cold still misses (doc/attempts/decision_extracted.rst). |
 
 ## 7. Files
 
