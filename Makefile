@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF        ?= signoff
 CONFIG         := signoff/habix.toml
 
-.PHONY: all layout plot-layout sim test pytest signoff pending sta kick-sweep offset-breakdown \
+.PHONY: all layout plot-layout sim test pytest signoff pending sta kick-sweep curves offset-breakdown \
         power-split crossings crossings-ramp crossings-table injection-compare injection-sweep clean
 
 # ------------------------------------------------------------------------------
@@ -75,6 +75,16 @@ sta: build/syn/habix_encoder.v
 
 kick-sweep: all
 	$(SIGNOFF) sim $(CONFIG) kick_sweep --corner $(or $(CORNER),tt) $(VIEW)
+
+# Datasheet curves, each drawn from the named run folder beside it
+curves: all
+	$(SIGNOFF) sim -j 3 $(CONFIG) kick_sweep --corner tt,ss_cold,ff_hot --out build/curves/kick
+	$(SIGNOFF) sim -j 3 $(CONFIG) decision_sweep --corner tt,ss_cold,ff_hot --out build/curves/decision
+	$(PYTHON) doc/plots/curves.py kick build/curves/kick doc/kick_vin.png
+	$(PYTHON) doc/plots/curves.py decision build/curves/decision doc/decision_overdrive.png
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/curves/model
+	$(PYTHON) doc/plots/curves.py transfer build/curves/model doc/transfer.png
+	$(PYTHON) doc/plots/curves.py density build/curves/model doc/code_density.png
 
 # One trip search a comparator device, then the 30 samples at 27 C beside them.
 # A missed offset row stops no report, which fails by itself without the samples.

@@ -12,7 +12,7 @@ No.    Severity  Failing case                                 Fix               
 =====  ========  ===========================================  ===========================================  =============================================
 1      blocking  Channel charge of the input pairs follows    Compensation devices on both inputs, the     kickback row at 0.55, 0.80 and 1.05 V at
                  VIN, so a 2.4 um2 nMOS pair leaves 5 fC to   pMOS pair kept for the drain swing, 0.7 fC   every corner; one-slice sweep (make
-                 6 fC a slice at the range ends, 40 mV in     a slice budget.                              kick-sweep), README section 5. Still missed.
+                 6 fC a slice at the range ends, 40 mV in     a slice budget.                              kick-sweep), Habix datasheet, Section 5.2.
                  all.
 2      serious   At 1.62 V and -40 C the pMOS pair is off at  L of 1 um for the nMOS pair, thresholds      decision_time at taps 1, 4 and 7 at
                  tap 7 and the nMOS pair has about 0.1 V of   read first (doc/failures.rst, section 1),    ss_cold; ramp at ss_cold.
@@ -32,8 +32,8 @@ No.    Severity  Failing case                                 Fix               
                  level change as kick.                        operating point, cycles 3 to 8 judged.
 7      minor     Power levels of 0.58 V and 1.02 V never      VIN steps between 0.55 and 1.05 V 1 ns       power bench, whose measurement fails unless
                  toggle THERM0 and THERM6.                    after each rising edge.                      every bit toggled (tests/test_power.py).
-8      serious   The encoder misses setup at ss_n40C_1v60     Slice designed to 1.5 ns, THERM input        make sta: +0.265 ns of setup slack; flow rows
-                 by about 0.66 ns.                            delay 1.6 ns, count synthesised for delay.   still pending.
+8      serious   The encoder misses setup at ss_n40C_1v60     Slice designed to 1.5 ns, THERM input        flow rows: 0.6376 ns of setup slack at
+                 by about 0.66 ns.                            delay 1.6 ns, count synthesised for delay.   ss_n40C_1v60 after routing (flow bench).
 9      serious   SR latch and output inverter take 0.45 ns    Decision time timed from CK at the slice,    decision bench.
                  at ss, and the clock driver adds 0.44 ns.    SR latch budgeted at 0.45 ns.
 10     serious   Power lines too small, 0.92 mW before        Power re-budgeted to 881 uW.                 power row at tt. 1.09 mW in the first cut.

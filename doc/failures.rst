@@ -256,7 +256,57 @@ offset, and both faults were still caught only because of that. Both patches
 were made again from the current files with the same change, and each now
 applies exactly (``patch --dry-run -p1``).
 
-4. Rows still missed
+4. Failures met with the model, the encoder flow and the curves
+===============================================================
+
+4.1 Stock adder map misses setup at the slow corner
+---------------------------------------------------
+
+With the flow's stock adder map and the maj3 and xor3 cells allowed, the routed
+encoder missed setup at ss_n40C_1v60 by 1.81 ns (flow/run.sh on a scratch copy
+with those settings restored). The full-adder chain of the ones count is
+slower than the 3.4 ns left after THERM's 1.6 ns input delay. The count is left
+to abc as plain gates, timed for half the period, with maj3, xor3 and xnor3
+on the flow's don't-use list. The flow bench then gives 0.6376 ns of setup
+slack at the slow corner.
+
+4.2 Decision sweep saw no decision at ss_cold
+---------------------------------------------
+
+The first decision sweep put each history decision 2 mV on the other side of
+the trip point of the polarity under test, as the decision testbench does, and
+stopped 13.5 ns into the run. At ss_cold no trial at taps 1 and 4 flipped, even
+30 mV past the trip point. Two causes were found. The rising trip point at
+tap 1 lay 5.63 mV above the tap and the falling one 1.16 mV above it, so a
+history 2 mV below the rising trip still answered high. The run also ended
+2.1 ns after CK at the slice, before these decisions ended. Each timed trial
+now puts its history 2 mV past the other polarity's trip point and runs to
+16 ns, and every trial at every corner flips.
+
+4.3 Kick averaged over the integration window
+---------------------------------------------
+
+The first model took the kick as the whole circuit's VIN averaged over each
+slice's integration window, and it did not reproduce the transistors' levels.
+With a clean input the slices trip 0.3 to 3.3 mV above their taps, while the
+transistors' levels lie from 13 mV below that trip point at tap 1 to 14 mV
+above it at tap 7, so the kick that acts on a decision is not its mean over
+the window. The model bench
+now runs the whole circuit on a staircase, one level a transition, plays each
+slice's own end of the VIN wire back into the same trip search, and takes the
+kick as the shift of the trip point. The gap is then one ramp step at most
+(0.0625 LSB).
+
+4.4 Trip search too narrow for the planted width fault
+------------------------------------------------------
+
+The model's decision search first spanned 40 mV on each side of its tap. With
+one nMOS input device at twice its width, tap 7 trips more than 80 mV from its
+tap, and the search ran against its edge. The trip and decision searches now
+span 160 mV on each side, and a search that ends at its edge stops the bench
+with an error.
+
+5. Rows still missed
 ====================
 
 The rows below miss on the extracted slice and are listed in signoff/pending.
@@ -278,7 +328,8 @@ decision_time      no decision at      At 1.62 V and -40 C the pMOS pair has
                    ss_cold, extracted  0.1 V of drive at tap 1, the nMOS path is
                                        slow at tap 4, and the wiring and the SR
                                        latch chain add the rest. 1.195 ns on the
-                                       schematic
+                                       schematic, 2.65 ns in the decision
+                                       sweep (make curves)
                                        (doc/attempts/decision_extracted.rst).
 offset_tap1        7.39 mV, 85 C,      The pMOS pair decides alone at tap 1 and
                    extracted           gives 5.75 mV rss; the figure is within

@@ -36,6 +36,13 @@ def read_codes(time, table, read_times, vdd):
     return codes
 
 
+def transition_levels(codes, start, step):
+    # Code-density estimate, defined with bubbles too
+    codes = np.asarray(codes)
+    below = np.array([np.count_nonzero(codes < k) for k in TRANSITIONS])
+    return start + below * step
+
+
 def measure(args):
     if args.period <= 0:
         raise waves.WaveError("--period must be positive")
@@ -75,8 +82,7 @@ def measure(args):
     code_errors = int(np.count_nonzero(wrong | falling)) + missing
 
     # Code-density transitions
-    below = np.array([np.count_nonzero(codes < k) for k in TRANSITIONS])
-    transitions = args.start + below * step
+    transitions = transition_levels(codes, args.start, step)
     transition_error = np.max(np.abs(transitions - ideal_levels)) / lsb
 
     figures = {"code_errors": code_errors, "transition_error_lsb": float(transition_error)}

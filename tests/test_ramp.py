@@ -139,6 +139,15 @@ def test_bits_read_against_half_vdd(tmp_path, capsys):
     assert figures["code_errors"] > 0
 
 
+def test_transition_levels_count_a_bubble():
+    # a code 0 inside code 1 counts below transition 1 only
+    codes = ideal_codes()
+    codes[20] = 0
+    levels = ramp.transition_levels(codes, 0.55, RAMP_STEP)
+    assert levels[0] == pytest.approx(0.55 + 17 * RAMP_STEP)
+    assert levels[1] == pytest.approx(0.55 + 32 * RAMP_STEP)
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------

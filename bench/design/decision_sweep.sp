@@ -1,0 +1,180 @@
+* ==============================================================================
+* decision_sweep.sp : slice decision time against overdrive, taps 1, 4 and 7
+* ==============================================================================
+
+.param vdd=1.8
+
+* ------------------------------------------------------------------------------
+* Supplies, references and ladder
+* ------------------------------------------------------------------------------
+vvdd   vdd    0      {vdd}
+vrefp  refp_s 0      1.05
+vrefn  refn_s 0      0.55
+rrefp  refp_s refp   50
+rrefn  refn_s refn   50
+xladder refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 habix_ladder
+
+* ------------------------------------------------------------------------------
+* Clock driver
+* ------------------------------------------------------------------------------
+vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
+rclk   clk_s  clk    50
+xclk   vdd 0 clk ck ckb habix_clkgen
+
+* The four slices that this testbench leaves out, as drawn: 17.5 fF of gate
+* load on each clock and the extracted slice's wiring, 20.6 fF on CK and 22.9 fF
+* on CKB. The value holds for schematic and extracted runs alike.
+cck    ck     0      152f
+cckb   ckb    0      161f
+
+* ------------------------------------------------------------------------------
+* Slices
+* ------------------------------------------------------------------------------
+* Each input starts 2 mV past the level under test, on the side of the answer
+* that is wanted, steps to 2 mV on the other side for the history decision, and
+* then to the level under test. Steps land on CLK falling edges and reach the
+* slice through 250 ohm into 1 pF, which settles within the half cycle to 10 uV.
+vh1    h1     0      dc 0.6125
+vp1    p1     h1     pulse(0 0 3.475n 50p 50p 20n 40n)
+vs1    s1     p1     pulse(0 0 8.475n 50p 50p 20n 40n)
+rs1    s1     in1    250
+cin1   in1    0      1p
+xs1    vdd 0 in1 tap1 ck ckb out1 habix_slice
+cout1  out1   0      16f
+
+vh4    h4     0      dc 0.8
+vp4    p4     h4     pulse(0 0 3.475n 50p 50p 20n 40n)
+vs4    s4     p4     pulse(0 0 8.475n 50p 50p 20n 40n)
+rs4    s4     in4    250
+cin4   in4    0      1p
+xs4    vdd 0 in4 tap4 ck ckb out4 habix_slice
+cout4  out4   0      16f
+
+vh7    h7     0      dc 0.9875
+vp7    p7     h7     pulse(0 0 3.475n 50p 50p 20n 40n)
+vs7    s7     p7     pulse(0 0 8.475n 50p 50p 20n 40n)
+rs7    s7     in7    250
+cin7   in7    0      1p
+xs7    vdd 0 in7 tap7 ck ckb out7 habix_slice
+cout7  out7   0      16f
+
+* ------------------------------------------------------------------------------
+* Trip search, then one trial an overdrive
+* ------------------------------------------------------------------------------
+* Trip points are found as in the decision testbench. Each timed trial then puts
+* the history decision 2 mV past the other polarity's trip point, which makes
+* it the opposite answer even where the last decision moves the trip by more
+* than 2 mV, and the last one the overdrive past this polarity's trip. An
+* output that did not flip is not timed, so that no measure fails, and prints
+* a delay of -1. Each trial runs to 16 ns, past the CK falling edge, so a
+* decision that the SR latch takes late in the half cycle is still seen.
+.control
+set num_threads=1
+save v(ck) v(vdd) v(out1) v(out4) v(out7)
+
+foreach sign 1 -1
+  let sense = $sign
+  foreach k 1 4 7
+    let lo{$k} = 0.55 + $k * 0.0625 - 0.04
+    let hi{$k} = 0.55 + $k * 0.0625 + 0.04
+  end
+
+  * bisection, 12 steps over 80 mV
+  let preset = sense * 0.002
+  let back = -sense * 0.004
+  let jump = sense * 0.002
+  let round = 0
+  while round < 12
+    foreach k 1 4 7
+      let x{$k} = (lo{$k} + hi{$k}) / 2
+      let level = x{$k} + preset
+      alter vh{$k} dc = $&level
+      alter @vp{$k}[pulse] = [ 0 $&back 3.475n 50p 50p 20n 40n ]
+      alter @vs{$k}[pulse] = [ 0 $&jump 8.475n 50p 50p 20n 40n ]
+    end
+    tran 10p 16n
+    let half = v(vdd)[0] / 2
+    let last = length(v(ck)) - 1
+    foreach k 1 4 7
+      let d{$k} = v(out{$k})[last] gt half
+    end
+    set decided = "$&d1 $&d4 $&d7"
+    setplot const
+    destroy all
+    let decided = vector(3)
+    compose decided values $decided
+    let index = 0
+    foreach k 1 4 7
+      if decided[index] gt 0
+        let hi{$k} = x{$k}
+      else
+        let lo{$k} = x{$k}
+      end
+      let index = index + 1
+    end
+    let round = round + 1
+  end
+  foreach k 1 4 7
+    let tap = 0.55 + $k * 0.0625
+    if sense > 0
+      let rise{$k} = (lo{$k} + hi{$k}) / 2
+      let millivolts = (rise{$k} - tap) * 1000
+      echo "trip_tap{$k}_rise_mv = $&millivolts"
+    else
+      let fall{$k} = (lo{$k} + hi{$k}) / 2
+      let millivolts = (fall{$k} - tap) * 1000
+      echo "trip_tap{$k}_fall_mv = $&millivolts"
+    end
+  end
+end
+
+* timed trials, overdrives in uV
+foreach sign 1 -1
+  let sense = $sign
+  if sense > 0
+    set edge = "rise"
+  else
+    set edge = "fall"
+  end
+  foreach overdrive 100 300 1000 3000 10000 30000
+    let past = $overdrive * 1e-6
+    foreach k 1 4 7
+      if sense > 0
+        let final = rise{$k} + past
+        let history = fall{$k} - 0.002
+      else
+        let final = fall{$k} - past
+        let history = rise{$k} + 0.002
+      end
+      let level = final + sense * 0.002
+      let back = history - level
+      let jump = final - history
+      alter vh{$k} dc = $&level
+      alter @vp{$k}[pulse] = [ 0 $&back 3.475n 50p 50p 20n 40n ]
+      alter @vs{$k}[pulse] = [ 0 $&jump 8.475n 50p 50p 20n 40n ]
+    end
+    tran 10p 16n
+    let half = v(vdd)[0] / 2
+    let last = length(v(ck)) - 1
+    let tck = -1
+    meas tran tck when v(ck)=$&half rise=3
+    foreach k 1 4 7
+      meas tran mid find v(out{$k}) at=10.5n
+      let flipped = (v(out{$k})[last] - half) * sense
+      let opposite = (half - mid) * sense
+      let delay = -1
+      if tck > 0 & flipped > 0 & opposite > 0
+        let tout = -1
+        meas tran tout when v(out{$k})=$&half cross=last
+        if tout > tck
+          let delay = (tout - tck) * 1e9
+        end
+      end
+      echo "delay_tap{$k}_{$edge}_{$overdrive}uv_ns = $&delay"
+    end
+    destroy all
+  end
+end
+.endc
+
+.end
