@@ -95,7 +95,7 @@ The macro is judged by ``signoff run signoff/habix.toml``, which ``make test``
 calls. The table gives every locked row with its limit and its figures at the
 three corners. Extracted figures simulate the drawn slice with its extracted
 capacitance beside the schematics of the ladder, the clock driver and the
-encoder, and come from ``make test`` on a clean clone of this release. Schematic
+encoder, and come from ``make test`` on a clean clone of this commit. Schematic
 figures come from ``signoff sim signoff/habix.toml BENCH --corner CORNER
 --schematic`` on the same netlist. The offset rows are 30 fixed-seed mismatch
 samples at tt at each of -40, 27 and 85 C, given in that order. Model figures
@@ -189,7 +189,7 @@ in the stock OpenROAD flow.
      - schematic
      - 0.87
      - 0.67
-     - 0.48
+     - 0.47
      - met
    * - offset_tap1 sigma at -40 / 27 / 85 C (mV)
      - 7 mV
@@ -318,7 +318,8 @@ is open, and Section 7 gives the reason.
 
 The curves below are drawn by doc/plots/curves.py from the run folders that
 ``make curves`` writes. Every run holds the extracted slice with the
-schematics of the clock driver and the ladder, at tt, ss_cold and ff_hot.
+schematics of the clock driver and the ladder. The kick and decision sweeps run
+at tt, ss_cold and ff_hot, and the model bench at tt.
 
 5.1 Transfer curve and code density
 -----------------------------------
@@ -476,8 +477,8 @@ The figures of the plot are listed below in mV.
      - 4.93
 
 The kick follows the net channel charge of the two input pairs, which is linear
-in VIN and balances at one VIN only, near 0.85 V at tt, near 0.70 V at ss_cold
-and near 0.95 V at ff_hot. The budget is 0.7 mV a slice.
+in VIN and cancels at one VIN only. The smallest kick lies near 0.85 V at tt,
+0.70 V at ss_cold and 0.95 V at ff_hot. The budget is 0.7 mV a slice.
 doc/attempts/kickback.rst records the four designs that were measured against
 it.
 

@@ -27,7 +27,7 @@ The table gives each row of the specification. Extracted figures come from `make
 | kickback: peak on VIN, seven slices | 5 mV | extracted | 41.7 mV | 33.4 mV | 62.4 mV | missed |
 | power at 200 MS/s (tt only) | 1 mW | extracted | 2.336 mW | | | missed |
 | decision_time at 1 mV, from CK at the slice | 2.0 ns | extracted | 1.472 ns | no decision | 0.997 ns | missed |
-| noise, .noise estimate on the comparator schematic | 1 mV rms | schematic | 0.87 mV | 0.67 mV | 0.48 mV | met |
+| noise, .noise estimate on the comparator schematic | 1 mV rms | schematic | 0.87 mV | 0.67 mV | 0.47 mV | met |
 | offset_tap1 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 6.69 / 7.005 / 7.39 mV | | | missed |
 | offset_tap4 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 5.27 / 5.50 / 5.90 mV | | | met |
 | offset_tap7 sigma at -40 / 27 / 85 C (tt) | 7 mV | extracted | 6.24 / 5.52 / 3.38 mV | | | met |
@@ -43,6 +43,8 @@ The table gives each row of the specification. Extracted figures come from `make
 The drawn slice passes DRC, LVS and extraction in `signoff run signoff/habix_slice.toml`, and its planted finger fault fails LVS as it must. The planted faults of the macro fail their rows in `signoff run signoff/habix.toml`: the pMOS preamplifier's tail on the wrong phase fails noise, one nMOS input device drawn at twice its width fails model_levels, and THERM[6] left out of the ones count fails encoder_bench.
 
 ![habix_slice layout](doc/habix_slice_layout.png)
+
+On a clean clone with an empty HOME, `.ci/run` (pytest and both configurations) took 1458 s on 8 cores in the run made for this change.
 
 ## 3. Set-up and use
 
