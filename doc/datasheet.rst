@@ -96,8 +96,9 @@ calls. The table gives every locked row with its limit and its figures at the
 three corners. Extracted figures simulate the drawn slice with its extracted
 capacitance beside the schematics of the ladder, the clock driver and the
 encoder, and come from ``make test`` on a clean clone of this commit. Schematic
-figures come from ``signoff sim signoff/habix.toml BENCH --corner CORNER
---schematic`` on the same netlist. The offset rows are 30 fixed-seed mismatch
+figures come from scratch runs of ``signoff sim signoff/habix.toml BENCH
+--corner CORNER --schematic`` on the same circuit, whose devices and
+connections are unchanged since commit 7e1b4b9. The scratch runs are not kept. The offset rows are 30 fixed-seed mismatch
 samples at tt at each of -40, 27 and 85 C, given in that order. Model figures
 come from the model benches of the same run, whose parameters are simulated on
 the extracted slice at the same corner. The logic rows run once, in Icarus and
@@ -583,8 +584,9 @@ The table gives each change with its reason.
 =============
 
 Every open item stands in signoff/pending with its reason, and CI prints that
-list. The missed rows below had three or more recorded design attempts, and
-each is printed as unmet with its best figure.
+list. The missed rows below had three or more recorded design attempts, except
+the kickback_ratio stretch row, and each is printed as unmet with its best
+figure.
 
 .. list-table::
    :header-rows: 1
@@ -623,8 +625,11 @@ each is printed as unmet with its best figure.
        the same run's item on the drawn slice with their schematics stands in.
    * - kickback_ratio, stretch
      - 0.43 at tt, extracted, against at least 4
-     - The Habix slice kicks more than the nMOS-only slice at the level that
-       sets the ratio, and its two pairs cancel at one VIN only (Section 5.2).
+     - The ratio is 0.43 at 0.55 V, 1.80 at 0.80 V and 2.02 at 1.05 V. At the
+       low end of the range the pMOS pair carries the most channel charge, and
+       the two pairs cancel at one VIN only (Section 5.2). The row has no
+       design attempts of its own, and the four kickback designs did not
+       record it.
 
 The ladder, the clock driver and the top level are simulated as schematics
 with estimated wire loads. Only the comparator slice is drawn.

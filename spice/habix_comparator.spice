@@ -24,13 +24,13 @@ xm39  tn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * ------------------------------------------------------------------------------
 * Regular threshold, so FP falls further before RP moves, which raises the
 * preamplifier gain and its integrating charge. 0.75 um2 a device cuts this
-* stage's share of the tap 7 offset from 3.9 to 2.2 mV rss. At 0.2 um rather
-* than 2.5/0.3 um, with the same area, RP rises about 0.1 ns sooner at tap 4
+* stage's share of the tap 7 offset from 3.9 to 2.2 mV rss. At 3.75/0.2 um
+* rather than 2.5/0.3 um, same area, RP rises about 0.1 ns sooner at tap 4
 * and ss_cold on the drawn slice, and tap 1's 30-sample sigma fell from 10.3
 * to 8.0 mV at 27 C (scratch runs, Habix tap 1 offset record). A longer device
 * trips later still, and at tap 7 the pair then nears its linear region.
-xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75  l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
-xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75  l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
+xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75 l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
+xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75 l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
 * Discharge in reset. Long, so it cannot draw much current from xm6 while FP
 * is still rising, which cost about 4 uW a slice.
 xm8   rp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,8 +68,8 @@ xm48  tp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * 1/0.2 um device it replaces, so FP1 falls sooner into the drawn slice's
 * wiring: with xm21 and xm23 doubled, the latch decides 0.15 ns sooner at tap 1
 * and ss_cold (scratch probe of the extracted slice).
-xm16  fp1  rp1  vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58
-xm17  fn1  rn1  vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58
+xm16  fp1  rp1  vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xm17  fn1  rn1  vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 * precharge, weak to limit the current through xm16 while RP1 resets
 xm18  fp1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm19  fn1  ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42

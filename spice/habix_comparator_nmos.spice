@@ -20,8 +20,8 @@ xm39  tn   ck   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 * ------------------------------------------------------------------------------
 * Stage 2N
 * ------------------------------------------------------------------------------
-xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75  l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
-xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75  l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
+xm6   rp   fp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75 l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
+xm7   rn   fn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3.75 l=0.2  ad=1.087 as=1.087 pd=8.08 ps=8.08
 xm8   rp   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9   rn   ckb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

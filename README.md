@@ -18,7 +18,7 @@ The comparator slice is drawn and extracted, and the whole circuit converts with
 
 ## 2. Results
 
-The table gives each row of the specification. Extracted figures come from `make test` (`signoff run signoff/habix.toml`) on a clean clone of this commit, in which every bench that holds habix_slice simulates its drawn layout with extracted capacitance, and the clock driver, ladder and encoder stay schematics. Note that signoff 1.6c labels these runs "on the schematic" in its tables, while each run's cells.spice holds the extracted slice. Schematic figures come from `signoff sim signoff/habix.toml BENCH --corner CORNER --schematic` on the same netlist, and model figures from the model benches of the same `make test`. Mismatch rows are 30 fixed-seed samples at tt at each temperature. Section 4 of the datasheet gives the sources and runs in full.
+The table gives each row of the specification. Extracted figures come from `make test` (`signoff run signoff/habix.toml`) on a clean clone of this commit, in which every bench that holds habix_slice simulates its drawn layout with extracted capacitance, and the clock driver, ladder and encoder stay schematics. Note that signoff 1.6c labels these runs "on the schematic" in its tables, while each run's cells.spice holds the extracted slice. Schematic figures come from scratch runs of `signoff sim signoff/habix.toml BENCH --corner CORNER --schematic` on the same circuit, whose devices and connections are unchanged since commit 7e1b4b9, and model figures from the model benches of the same `make test`. Mismatch rows are 30 fixed-seed samples at tt at each temperature. Section 4 of the datasheet gives the sources and runs in full.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
