@@ -306,6 +306,15 @@ tap, and the search ran against its edge. The trip and decision searches now
 span 160 mV on each side, and a search that ends at its edge stops the bench
 with an error.
 
+4.5 Model SNDR samples timed out in CI
+--------------------------------------
+
+In a whole CI run the ten model_sndr samples ran beside the other benches.
+Eight took about 9.6 minutes each, against 2.5 minutes for one sample alone,
+and two stopped at the bench's 10 minute time-out, so the stretch row printed
+no figure. The bench's time-out is now 25 minutes. The samples' work and the
+row are unchanged.
+
 5. Rows still missed
 ====================
 

@@ -44,7 +44,7 @@ The drawn slice passes DRC, LVS and extraction in `signoff run signoff/habix_sli
 
 ![habix_slice layout](doc/habix_slice_layout.png)
 
-On a clean clone with an empty HOME, `.ci/run` (pytest and both configurations) took 1458 s on 8 cores in the run made for this change.
+On a clean clone with an empty HOME, `.ci/run` (pytest and both configurations) took 1458 s and 1358 s on 8 cores in two runs made for this change. In the second, two model_sndr samples reached their time-out, which is now longer (doc/failures.rst, 4.5).
 
 ## 3. Set-up and use
 
