@@ -3,18 +3,17 @@
 # ==============================================================================
 
 PYTHON         ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF        ?= signoff
 CONFIG         := signoff/habix.toml
 
-.PHONY: all layout plot-layout sim test pytest signoff pending sta kick-sweep curves offset-breakdown \
+.PHONY: all sim test pytest signoff pending sta kick-sweep curves offset-breakdown \
         power-split crossings crossings-ramp crossings-table injection-compare injection-sweep clean
 
 # ------------------------------------------------------------------------------
 # Generated views
 # ------------------------------------------------------------------------------
 
-all: spice/habix_encoder.spice bench/ramp_vin.inc layout
+all: spice/habix_encoder.spice bench/ramp_vin.inc
 
 build/syn/habix_encoder.v: rtl/habix_encoder.sv syn/habix_encoder.ys
 	TMPDIR=/tmp yosys -q -s syn/habix_encoder.ys
@@ -24,20 +23,6 @@ spice/habix_encoder.spice: build/syn/habix_encoder.v syn/spice_netlist.py
 
 bench/ramp_vin.inc: bench/ramp_vin.py
 	$(PYTHON) bench/ramp_vin.py > $@
-
-# ------------------------------------------------------------------------------
-# Layout: habix_slice drawn with klayout.db
-# ------------------------------------------------------------------------------
-
-layout: build/layout/habix_slice.gds
-
-build/layout/habix_slice.gds: layout/habix_slice.py spice/habix_slice.spice \
-                              spice/habix_comparator.spice spice/habix_srlatch.spice
-	mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/habix_slice.py $@
-
-plot-layout: build/layout/habix_slice.gds
-	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/habix_slice_layout.png
 
 # ------------------------------------------------------------------------------
 # Main run: whole circuit, ramp at tt
@@ -73,8 +58,43 @@ signoff: all
 sta: build/syn/habix_encoder.v
 	sta -exit syn/encoder_sta.tcl
 
+.PHONY: kick-decoupling wiring
+
+DESIGN_CORNERS ?= tt ss_cold ff_hot
+RUNS           ?= build
+VARIANTS       := $(RUNS)/variants
+DECOUPLING     ?= xc1
+KICK_LEVELS    := 055 060 065 070 075 080 085 090 095 100 105
+
+# kick table of the sweeps under folder $(1), a column a corner
+kick_level = $(if $(filter 1%,$(1)),1.$(patsubst 1%,%,$(1)),0.$(patsubst 0%,%,$(1)))
+kick_table = $(PYTHON) bench/design/figures.py --title 'VIN (V)' --digits 3 \
+	  $(foreach corner,$(DESIGN_CORNERS),--run '$(corner)=$(1)/$(corner)') \
+	  $(foreach level,$(KICK_LEVELS),--figure '$(call kick_level,$(level))=kick_sweep.kick_sweep_$(level)_mv') \
+	  --figure 'worst=kick_sweep.kickback_mv' > $(1)/table.rst; cat $(1)/table.rst
+
+# One-slice kick against VIN, one run a corner
 kick-sweep: all
-	$(SIGNOFF) sim $(CONFIG) kick_sweep --corner $(or $(CORNER),tt) $(VIEW)
+	for corner in $(DESIGN_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) kick_sweep --corner $$corner $(VIEW) --samples 0 --out $(RUNS)/kick_sweep/$$corner || exit 1; \
+	done
+	$(call kick_table,$(RUNS)/kick_sweep)
+
+# The same sweep on a copy whose bias block has lost its decoupling capacitor
+kick-decoupling: all
+	$(PYTHON) bench/design/variant.py $(VARIANTS)/no_decoupling --cell habix_bias --remove $(DECOUPLING)
+	cd $(VARIANTS)/no_decoupling && for corner in $(DESIGN_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) kick_sweep --corner $$corner --samples 0 --out build/kick_sweep/$$corner || exit 1; \
+	done
+	$(call kick_table,$(VARIANTS)/no_decoupling/build/kick_sweep)
+
+# A copy of the slice with 35 fF of estimated wiring on its switching nets.
+# A power run whose bits stop toggling fails by itself, so the decision run
+# still goes ahead.
+wiring: all
+	$(PYTHON) bench/design/wiring.py $(VARIANTS)/wiring
+	-cd $(VARIANTS)/wiring && $(SIGNOFF) sim $(CONFIG) power --corner tt --samples 0 --out build/power
+	cd $(VARIANTS)/wiring && $(SIGNOFF) sim $(CONFIG) decision --corner ss_cold --samples 0 --out build/decision
 
 # Datasheet curves, each drawn from the named run folder beside it
 curves: all
@@ -111,7 +131,7 @@ power-split: all
 
 CROSSINGS      := bench/design/crossings.toml
 CROSSING       := ff_1v62_hot ss_1v62_hot ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCH := decision kick_sweep kickback
+CROSSING_BENCH := preamp decision
 
 # VIEW=--schematic runs the slice's schematic where the configuration names its layout
 VIEW           ?=
@@ -121,8 +141,10 @@ ss_1v62_hot    := $(CONFIG) --corner ss_cold --at temp=85
 ss_cold_rc_low := $(CROSSINGS) --corner ss_cold_rc_low
 ff_hot_rc_high := $(CROSSINGS) --corner ff_hot_rc_high
 
-crossing_run = echo "== $(SIGNOFF) sim $(word 1,$($(2))) $(1) $(wordlist 2,9,$($(2))) $(VIEW) --out build/crossings/$(1)_$(2)"; \
-	$(SIGNOFF) sim $(word 1,$($(2))) $(1) $(wordlist 2,9,$($(2))) $(VIEW) --out build/crossings/$(1)_$(2) || true;
+# Every run is one process. Without --samples 0, signoff sim also runs the
+# mismatch samples of a bench's rows, one process a sample, on every free core.
+crossing_run = echo "== $(SIGNOFF) sim $(word 1,$($(2))) $(1) $(wordlist 2,9,$($(2))) $(VIEW) --samples 0 --out $(RUNS)/crossings/$(1)_$(2)"; \
+	$(SIGNOFF) sim $(word 1,$($(2))) $(1) $(wordlist 2,9,$($(2))) $(VIEW) --samples 0 --out $(RUNS)/crossings/$(1)_$(2) || true;
 
 crossings: all
 	@$(foreach bench,$(CROSSING_BENCH),$(foreach crossing,$(CROSSING),$(call crossing_run,$(bench),$(crossing))))
@@ -134,14 +156,16 @@ crossings-ramp: all
 
 crossings-table:
 	$(PYTHON) bench/design/figures.py --title Figure \
-	  $(foreach crossing,$(CROSSING),--run '$(crossing)=build/crossings/*_$(crossing)') \
+	  $(foreach crossing,$(CROSSING),--run '$(crossing)=$(RUNS)/crossings/*_$(crossing)') \
+	  --figure 'preamplifier time constant (ns)=preamp.tau_ns' \
+	  --figure 'preamplifier gain=preamp.gain' \
 	  --figure 'decision time (ns)=decision.decision_time_ns' \
 	  --figure 'kick, one slice (mV)=kick_sweep.kickback_mv' \
 	  --figure 'kick, whole circuit (mV)=kickback.kickback_mv' \
 	  --figure 'ramp code errors=ramp.code_errors' \
 	  --figure 'transition error (LSB)=ramp.transition_error_lsb' \
-	  > build/crossings/table.rst
-	@cat build/crossings/table.rst
+	  > $(RUNS)/crossings/table.rst
+	@cat $(RUNS)/crossings/table.rst
 
 # ------------------------------------------------------------------------------
 # Injection paths, on copies under build/injection

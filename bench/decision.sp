@@ -2,6 +2,10 @@
 * decision.sp : slice decision time at 1 mV overdrive, taps 1, 4 and 7
 * ==============================================================================
 
+.include $ROOT/spice/habix_ladder.spice
+.include $ROOT/spice/habix_clkgen.spice
+.include $ROOT/spice/habix_bias.spice
+
 .param vdd=1.8
 
 * ------------------------------------------------------------------------------
@@ -20,12 +24,13 @@ xladder refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 habix_ladder
 vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
 rclk   clk_s  clk    50
 xclk   vdd 0 clk ck ckb habix_clkgen
+xbias  vdd 0 bias habix_bias
 
-* The four slices that this testbench leaves out, as drawn: 17.5 fF of gate
-* load on each clock and the extracted slice's wiring, 20.6 fF on CK and 22.9 fF
-* on CKB. The value holds for schematic and extracted runs alike.
-cck    ck     0      152f
-cckb   ckb    0      161f
+* The four slices that this testbench leaves out, 6.4 fF of gate load on CK
+* and 7.1 fF on CKB a slice, the wire estimate of habix_top for all seven
+* (4 fF a clock a slice) and, on CK, the encoder branch (14 fF).
+cck    ck     0      68f
+cckb   ckb    0      56f
 
 * ------------------------------------------------------------------------------
 * Slices
@@ -39,7 +44,7 @@ vp1    p1     h1     pulse(0 0 3.475n 50p 50p 20n 40n)
 vs1    s1     p1     pulse(0 0 8.475n 50p 50p 20n 40n)
 rs1    s1     in1    250
 cin1   in1    0      1p
-xs1    vdd 0 in1 tap1 ck ckb out1 habix_slice
+xs1    vdd 0 in1 tap1 bias ck ckb out1 habix_slice
 cout1  out1   0      16f
 
 vh4    h4     0      dc 0.8
@@ -47,7 +52,7 @@ vp4    p4     h4     pulse(0 0 3.475n 50p 50p 20n 40n)
 vs4    s4     p4     pulse(0 0 8.475n 50p 50p 20n 40n)
 rs4    s4     in4    250
 cin4   in4    0      1p
-xs4    vdd 0 in4 tap4 ck ckb out4 habix_slice
+xs4    vdd 0 in4 tap4 bias ck ckb out4 habix_slice
 cout4  out4   0      16f
 
 vh7    h7     0      dc 0.9875
@@ -55,7 +60,7 @@ vp7    p7     h7     pulse(0 0 3.475n 50p 50p 20n 40n)
 vs7    s7     p7     pulse(0 0 8.475n 50p 50p 20n 40n)
 rs7    s7     in7    250
 cin7   in7    0      1p
-xs7    vdd 0 in7 tap7 ck ckb out7 habix_slice
+xs7    vdd 0 in7 tap7 bias ck ckb out7 habix_slice
 cout7  out7   0      16f
 
 * ------------------------------------------------------------------------------

@@ -11,10 +11,13 @@ vvdd   vdd    0      {vdd}
 vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
 rclk   clk_s  clk    50
 xclk   vdd 0 clk ck ckb habix_clkgen
+xbias  vdd 0 bias habix_bias
 
-* the six slices that this testbench leaves out, with their wiring
-cck    ck     0      100f
-cckb   ckb    0      100f
+* The six slices that this testbench leaves out, 6.4 fF of gate load on CK
+* and 7.1 fF on CKB a slice, the wire estimate of habix_top for all seven
+* (4 fF a clock a slice) and, on CK, the encoder branch (14 fF).
+cck    ck     0      80f
+cckb   ckb    0      71f
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -32,13 +35,14 @@ cra    ref_habix 0   2.4p
 * ------------------------------------------------------------------------------
 * Slices
 * ------------------------------------------------------------------------------
-xhabix vdd 0 in_habix ref_habix ck ckb out_habix habix_slice
+xhabix vdd 0 in_habix ref_habix bias ck ckb out_habix habix_slice
 couta  out_habix 0 16f
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 .control
+set num_threads=1
 save v(in_habix)
 set wr_singlescale
 set wr_vecnames

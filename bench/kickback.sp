@@ -54,6 +54,7 @@ ccode2 code2  0 10f
 * One transient a level, each from its own operating point, so that no input
 * settling is read as kick. Cycles 3 to 8 are judged.
 .control
+set num_threads=1
 save v(vin)
 set wr_singlescale
 set wr_vecnames

@@ -13,10 +13,13 @@ vvdd   vdd    0      {vdd}
 vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
 rclk   clk_s  clk    50
 xclk   vdd 0 clk ck ckb habix_clkgen
+xbias  vdd 0 bias habix_bias
 
-* the five slices that this testbench leaves out, with their wiring
-cck    ck     0      90f
-cckb   ckb    0      90f
+* The five slices that this testbench leaves out, 6.4 fF of gate load on CK
+* and 7.1 fF on CKB a slice, the wire estimate of habix_top for all seven
+* (4 fF a clock a slice) and, on CK, the encoder branch (14 fF).
+cck    ck     0      74f
+cckb   ckb    0      64f
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -38,16 +41,19 @@ crb    ref_nmos 0    2.4p
 * ------------------------------------------------------------------------------
 * Slices
 * ------------------------------------------------------------------------------
-xhabix vdd 0 in_habix ref_habix ck ckb out_habix habix_slice
-xnmos  vdd 0 in_nmos  ref_nmos  ck ckb out_nmos  habix_slice_nmos
+xhabix vdd 0 in_habix ref_habix bias ck ckb out_habix habix_slice
+xnmos  vdd 0 in_nmos  ref_nmos  bias ck ckb out_nmos  habix_slice_nmos
 couta  out_habix 0 16f
 coutb  out_nmos  0 16f
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+* The preamplifier outputs of both slices are written as well, because the
+* comparator's complementary cancellation now acts on them.
 .control
-save v(in_habix) v(in_nmos)
+set num_threads=1
+save v(in_habix) v(in_nmos) v(xhabix.ap) v(xhabix.an) v(xnmos.ap) v(xnmos.an)
 set wr_singlescale
 set wr_vecnames
 foreach level 055 080 105
@@ -56,8 +62,8 @@ foreach level 055 080 105
   alter vsrc dc = $&volts
   alter vref dc = $&above
   tran 10p 42n
-  linearize v(in_habix) v(in_nmos)
-  wrdata ratio_{$level}.txt v(in_habix) v(in_nmos)
+  linearize v(in_habix) v(in_nmos) v(xhabix.ap) v(xhabix.an) v(xnmos.ap) v(xnmos.an)
+  wrdata ratio_{$level}.txt v(in_habix) v(in_nmos) v(xhabix.ap) v(xhabix.an) v(xnmos.ap) v(xnmos.an)
   destroy all
 end
 .endc

@@ -1,46 +1,79 @@
 * ==============================================================================
-* noise.sp : comparator input-referred noise, an estimate from .noise
+* noise.sp : slice input-referred noise, a .noise estimate
 * ==============================================================================
 
-* The row is a schematic estimate, so the paths are measured on the comparator's
-* own schematic with the loads that a slice gives it. The one habix_slice is a
-* clock load only, because its inner nets change once the slice is drawn.
-* ngspice keeps the first definition of a subcircuit, which is the slice's own
-* copy while the slice is a schematic.
+* The figure is an estimate from .noise, because ngspice devices are silent in
+* a transient. The preamplifier and comparator are measured on their own
+* schematics with the loads that a slice gives them. The one habix_slice is a
+* clock load only. ngspice keeps the first definition of a subcircuit, which
+* is the slice's own copy while the slice is a schematic.
+.include ../spice/habix_preamp.spice
 .include ../spice/habix_comparator.spice
 .include ../spice/habix_srlatch.spice
+
+* KLU breaks .noise in this ngspice, so the Sparse solver is selected
+.options sparse
 
 .param vdd=1.8
 
 * ------------------------------------------------------------------------------
-* Supply, clock driver and temperature probe
+* Supply, clock driver, bias and temperature probe
 * ------------------------------------------------------------------------------
 vvdd   vdd    0      {vdd}
 vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
 rclk   clk_s  clk    50
 xclk   vdd 0 clk ck ckb habix_clkgen
+xbias  vdd 0 bias habix_bias
 
-* one slice as a clock load, and the three that this testbench leaves out
+* One slice as a clock load. The three slices that this testbench leaves out
+* add 6.4 fF of gate load on CK and 7.1 fF on CKB a slice, with the wire
+* estimate of habix_top for all seven (4 fF a clock a slice) and, on CK, the
+* encoder branch (14 fF).
 vld    ld     0      dc 0.81
 vldr   ldr    0      dc 0.80
-xld    vdd 0 ld ldr ck ckb ldo habix_slice
+xld    vdd 0 ld ldr bias ck ckb ldo habix_slice
 cldo   ldo    0      16f
-cck    ck     0      52.5f
-cckb   ckb    0      52.5f
+cck    ck     0      61f
+cckb   ckb    0      49f
 
 btemp  temp_c 0      v=temper
 
 * ------------------------------------------------------------------------------
+* Preamplifiers at the taps, comparator in reset as their load
+* ------------------------------------------------------------------------------
+* CK is held low, the state in which the preamplifier settles before an edge.
+* The inputs are driven directly, so the source resistance adds no noise.
+vrst   rst    0      dc 0
+vrstb  rstb   0      dc {vdd}
+
+vpin1  pin1   0      dc 0.6125 ac 1
+vpref1 pref1  0      dc 0.6125
+xp1    vdd 0 pin1 pref1 bias pap1 pan1 habix_preamp
+xpl1   vdd 0 pap1 pan1 rst rstb plp1 pln1 habix_comparator
+
+vpin4  pin4   0      dc 0.8000 ac 1
+vpref4 pref4  0      dc 0.8000
+xp4    vdd 0 pin4 pref4 bias pap4 pan4 habix_preamp
+xpl4   vdd 0 pap4 pan4 rst rstb plp4 pln4 habix_comparator
+
+vpin7  pin7   0      dc 0.9875 ac 1
+vpref7 pref7  0      dc 0.9875
+xp7    vdd 0 pin7 pref7 bias pap7 pan7 habix_preamp
+xpl7   vdd 0 pap7 pan7 rst rstb plp7 pln7 habix_comparator
+
+* ------------------------------------------------------------------------------
 * Timing comparators, clocked, for the integration times
 * ------------------------------------------------------------------------------
-* Each one carries its slice's SR latch, output inverter and THERM load.
+* Each is fed by its own preamplifier 0.5 mV above the tap and carries its
+* slice's SR latch, output inverter and THERM load.
 vti1   tis1   0      dc 0.6130
 rti1   tis1   ti1    250
 cti1   ti1    0      1p
 vtr1   trs1   0      dc 0.6125
 rtr1   trs1   tr1    500
 ctr1   tr1    0      2.4p
-xt1    vdd 0 ti1 tr1 ck ckb top1 ton1 habix_comparator
+xq1    vdd 0 ti1 tr1 bias tap1 tan1 habix_preamp
+xt1    vdd 0 tap1 tan1 ck ckb top1 ton1 habix_comparator
 xtl1   vdd 0 top1 ton1 tq1 habix_srlatch
 xtn1   to1 tq1 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xtp1   to1 tq1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -52,7 +85,8 @@ cti4   ti4    0      1p
 vtr4   trs4   0      dc 0.8000
 rtr4   trs4   tr4    500
 ctr4   tr4    0      2.4p
-xt4    vdd 0 ti4 tr4 ck ckb top4 ton4 habix_comparator
+xq4    vdd 0 ti4 tr4 bias tap4 tan4 habix_preamp
+xt4    vdd 0 tap4 tan4 ck ckb top4 ton4 habix_comparator
 xtl4   vdd 0 top4 ton4 tq4 habix_srlatch
 xtn4   to4 tq4 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xtp4   to4 tq4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -64,7 +98,8 @@ cti7   ti7    0      1p
 vtr7   trs7   0      dc 0.9875
 rtr7   trs7   tr7    500
 ctr7   tr7    0      2.4p
-xt7    vdd 0 ti7 tr7 ck ckb top7 ton7 habix_comparator
+xq7    vdd 0 ti7 tr7 bias tap7 tan7 habix_preamp
+xt7    vdd 0 tap7 tan7 ck ckb top7 ton7 habix_comparator
 xtl7   vdd 0 top7 ton7 tq7 habix_srlatch
 xtn7   to7 tq7 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xtp7   to7 tq7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -78,9 +113,9 @@ cto7   to7    0      16f
 * outputs at their reset levels, each by a DC source through an inductor.
 * The inductors are 1 nH in the transient, where 1 kH stops the first time
 * step, and are raised to 1 kH for .noise, open from 1 MHz up. The inputs are
-* driven directly, so the source resistance adds no noise.
-vsig1  in1    0      dc 0.6125 ac 1
-vref1  inr1   0      dc 0.6125
+* set to the preamplifier's output common mode at the tap before the runs.
+vsig1  in1    0      dc 1.1 ac 1
+vref1  inr1   0      dc 1.1
 vck1   ck1    0      dc {vdd}
 vckb1  ckb1   0      dc 0
 xn1    vdd 0 in1 inr1 ck1 ckb1 nop1 non1 habix_comparator
@@ -91,13 +126,13 @@ lfp1   xn1.fp   hn1  1n
 lfn1   xn1.fn   hn1  1n
 lrp11  xn1.rp1  hp1  1n
 lrn11  xn1.rn1  hp1  1n
-lrp1   xn1.rp   0  1n
-lrn1   xn1.rn   0  1n
+lrp1   xn1.rp   0    1n
+lrn1   xn1.rn   0    1n
 lfp11  xn1.fp1  vdd  1n
 lfn11  xn1.fn1  vdd  1n
 
-vsig4  in4    0      dc 0.8000 ac 1
-vref4  inr4   0      dc 0.8000
+vsig4  in4    0      dc 1.1 ac 1
+vref4  inr4   0      dc 1.1
 vck4   ck4    0      dc {vdd}
 vckb4  ckb4   0      dc 0
 xn4    vdd 0 in4 inr4 ck4 ckb4 nop4 non4 habix_comparator
@@ -108,13 +143,13 @@ lfp4   xn4.fp   hn4  1n
 lfn4   xn4.fn   hn4  1n
 lrp14  xn4.rp1  hp4  1n
 lrn14  xn4.rn1  hp4  1n
-lrp4   xn4.rp   0  1n
-lrn4   xn4.rn   0  1n
+lrp4   xn4.rp   0    1n
+lrn4   xn4.rn   0    1n
 lfp14  xn4.fp1  vdd  1n
 lfn14  xn4.fn1  vdd  1n
 
-vsig7  in7    0      dc 0.9875 ac 1
-vref7  inr7   0      dc 0.9875
+vsig7  in7    0      dc 1.1 ac 1
+vref7  inr7   0      dc 1.1
 vck7   ck7    0      dc {vdd}
 vckb7  ckb7   0      dc 0
 xn7    vdd 0 in7 inr7 ck7 ckb7 nop7 non7 habix_comparator
@@ -125,37 +160,45 @@ lfp7   xn7.fp   hn7  1n
 lfn7   xn7.fn   hn7  1n
 lrp17  xn7.rp1  hp7  1n
 lrn17  xn7.rn1  hp7  1n
-lrp7   xn7.rp   0  1n
-lrn7   xn7.rn   0  1n
+lrp7   xn7.rp   0    1n
+lrn7   xn7.rn   0    1n
 lfp17  xn7.fp1  vdd  1n
 lfn17  xn7.fn1  vdd  1n
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* ngspice devices are silent in a transient, so the noise is estimated from
-* .noise. Each preamplifier integrates onto its drain nodes for its
-* integration time Tint, the time from CK to the moment its stage 2 output has
-* moved a tenth of VDD from its reset level. The input-referred density is
-* integrated from 1 MHz to 1/(2 Tint). Below 1 MHz the noise moves slower than
-* a conversion and counts as offset. The path with the shorter Tint decides
-* at a tap, and input_noise_mv is the worst of those. A path that does not
-* trip within the half cycle has no figure.
+* Preamplifier part. Its input-referred density is exact from .noise, because
+* the preamplifier is static. The comparator samples its output, whose single
+* pole passes a noise bandwidth of 1/(4 tau), so the density is integrated
+* from 1 MHz to 1/(4 tau). tau is 1/(2 pi f3dB) of the differential gain in
+* reset, and noise below 1 MHz moves slower than a conversion and counts as
+* offset.
 *
-* Beside each figure the bench prints the formula estimate
-* 4kT gamma / ((gm/I) x I x Tint), with gamma of 2/3, gm/I of one input
-* device at the held point, and I x Tint the charge that one device delivers
-* in the transient. The device currents are read by instance name (xm1, xm2,
-* xm11, xm12), so the model names below must follow the input pairs' types.
+* Comparator part. Each path integrates onto its drain nodes for its
+* integration time Tint, the time from CK to the moment its stage 2 output
+* has moved a tenth of VDD from its reset level, and its input-referred
+* density is integrated from 1 MHz to 1/(2 Tint). The path with the shorter
+* Tint decides at a tap, and its figure is divided by the preamplifier's gain.
+* Beside each path the bench prints the formula estimate
+* 4kT gamma / ((gm/I) x I x Tint), with gamma of 2/3, gm/I of one input device
+* at the held point, and I x Tint the charge that one device delivers in the
+* transient. The device currents are read by instance name (xm1, xm2, xm11,
+* xm12), so the model names below must follow the input pairs' types.
+*
+* The two parts add in quadrature, and input_noise_mv is the worst tap. A tap
+* without a deciding path, gain or pole has no figure, and then neither has
+* the bench.
 .control
 set num_threads=1
 let worst = 0
 let decided = 0
 
+delete all
 save v(vdd) v(ck) v(xt1.fp) v(xt1.rp) v(xt1.rp1) v(xt1.fp1) v(xt4.fp) v(xt4.rp) v(xt4.rp1) v(xt4.fp1) v(xt7.fp) v(xt7.rp) v(xt7.rp1) v(xt7.fp1)
-+ @m.xt1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt1.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt1.xm11.msky130_fd_pr__pfet_01v8[id] @m.xt1.xm12.msky130_fd_pr__pfet_01v8[id]
-+ @m.xt4.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt4.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt4.xm11.msky130_fd_pr__pfet_01v8[id] @m.xt4.xm12.msky130_fd_pr__pfet_01v8[id]
-+ @m.xt7.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt7.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt7.xm11.msky130_fd_pr__pfet_01v8[id] @m.xt7.xm12.msky130_fd_pr__pfet_01v8[id]
++ @m.xt1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt1.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt1.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xt1.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xt4.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt4.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt4.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xt4.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xt7.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt7.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt7.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xt7.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 5p 9n
 set timing = $curplot
 
@@ -164,6 +207,7 @@ let supply = v(vdd)[0]
 let half = supply / 2
 let lowtrip = supply / 10
 let hightrip = supply - lowtrip
+let tck = -1
 meas tran tck when v(ck)=$&half rise=2
 let tend = tck + 2.5e-9
 
@@ -173,7 +217,7 @@ foreach tap 1 4 7
   * nMOS path: FP falls until RP has risen a tenth of VDD
   let tripn = -1
   meas tran tripn when v(xt{$tap}.rp)=$&lowtrip rise=1 td=$&tck
-  let okn = tripn gt tck and tripn lt tend
+  let okn = tck gt 0 and tripn gt tck and tripn lt tend
   let swingn = 0
   let tintn = 1
   let imeann = 0
@@ -189,13 +233,13 @@ foreach tap 1 4 7
   * pMOS path: RP1 rises until FP1 has fallen a tenth of VDD
   let tripp = -1
   meas tran tripp when v(xt{$tap}.fp1)=$&hightrip fall=1 td=$&tck
-  let okp = tripp gt tck and tripp lt tend
+  let okp = tck gt 0 and tripp gt tck and tripp lt tend
   let swingp = 0
   let tintp = 1
   let imeanp = 0
   if okp
     meas tran rpp find v(xt{$tap}.rp1) at=$&tripp
-    let ipair = @m.xt{$tap}.xm11.msky130_fd_pr__pfet_01v8[id] + @m.xt{$tap}.xm12.msky130_fd_pr__pfet_01v8[id]
+    let ipair = @m.xt{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xt{$tap}.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
     meas tran ipairp avg ipair from=$&tck to=$&tripp
     let swingp = rpp
     let tintp = tripp - tck
@@ -203,8 +247,33 @@ foreach tap 1 4 7
   end
   set path = "$&supply $&okn $&swingn $&tintn $&imeann $&okp $&swingp $&tintp $&imeanp"
 
+  * preamplifier output common mode, then its gain and pole
+  setplot const
+  delete all
+  save v(pap{$tap}) v(pan{$tap})
+  op
+  let level = (v(pap{$tap}) + v(pan{$tap})) / 2
+  set commonmode = "$&level"
+  setplot const
+  alter vsig{$tap} dc = $commonmode
+  alter vref{$tap} dc = $commonmode
+  delete all
+  save v(pap{$tap}) v(pan{$tap})
+  ac dec 40 1e5 1e11
+  let gdiff = mag(v(pap{$tap}) - v(pan{$tap}))
+  let gain = -1
+  let fpole = -1
+  meas ac gain find gdiff at=1e6
+  let corner = gain / sqrt(2)
+  meas ac fpole when gdiff=$&corner fall=1
+  set pole = "$&gain $&fpole"
+
   * held operating point, nodes at mid-swing
   setplot const
+  let pole = vector(2)
+  compose pole values $pole
+  let gain = pole[0]
+  let fpole = pole[1]
   let path = vector(9)
   compose path values $path
   let supply = path[0]
@@ -226,12 +295,12 @@ foreach tap 1 4 7
   delete all
   save v(temp_c) lfp{$tap}#branch lfn{$tap}#branch lrp1{$tap}#branch lrn1{$tap}#branch
   + @m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-  + @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8[gm] @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8[id]
+  + @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[id]
   op
   let iheldn = abs(lfp{$tap}#branch) + abs(lfn{$tap}#branch)
   let iheldp = abs(lrp1{$tap}#branch) + abs(lrn1{$tap}#branch)
   let gmidn = abs(@m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] / @m.xn{$tap}.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-  let gmidp = abs(@m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8[gm] / @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8[id])
+  let gmidp = abs(@m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xn{$tap}.xm11.msky130_fd_pr__pfet_01v8_lvt[id])
   let kt = 1.380649e-23 * (v(temp_c) + 273.15)
   set held = "$&iheldn $&iheldp $&gmidn $&gmidp $&kt"
   setplot const
@@ -281,23 +350,46 @@ foreach tap 1 4 7
     echo "formula_tap{$tap}_pmos_mv = $&formula"
   end
 
-  * the faster path decides
-  if okn or okp
+  * preamplifier over its own noise bandwidth
+  let shaped = gain gt 1 and fpole gt 1e6
+  let noisepre = 0
+  if shaped
+    let tau = 1 / (2 * pi * fpole)
+    let fmax = 1 / (4 * tau)
+    delete all
+    noise v(pap{$tap}, pan{$tap}) vpin{$tap} dec 20 1e6 $&fmax
+    set total = "$&inoise_total"
+    setplot const
+    let noisepre = $total * 1000
+    echo "cm_tap{$tap}_v = $commonmode"
+    echo "gain_tap{$tap} = $&gain"
+    let value = tau * 1e9
+    echo "tau_tap{$tap}_ns = $&value"
+    echo "preamp_noise_tap{$tap}_mv = $&noisepre"
+  end
+
+  * the faster comparator path decides, referred through the gain
+  if shaped and (okn or okp)
     let decided = decided + 1
     if okn and tintn le tintp
       let chosen = noisen
     else
       let chosen = noisep
     end
-    if chosen gt worst
-      let worst = chosen
+    let referred = chosen / gain
+    let total = sqrt(noisepre ^ 2 + referred ^ 2)
+    echo "comparator_noise_tap{$tap}_mv = $&referred"
+    echo "total_noise_tap{$tap}_mv = $&total"
+    if total gt worst
+      let worst = total
     end
   end
 end
 
-* no figure unless every tap had a deciding path
 if decided eq 3
   echo "input_noise_mv = $&worst"
+else
+  echo "error: a tap had no deciding path, gain or pole"
 end
 .endc
 

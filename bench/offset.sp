@@ -11,10 +11,13 @@ vvdd   vdd    0      {vdd}
 vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
 rclk   clk_s  clk    50
 xclk   vdd 0 clk ck ckb habix_clkgen
+xbias  vdd 0 bias habix_bias
 
-* the four slices that this testbench leaves out, with their wiring
-cck    ck     0      70f
-cckb   ckb    0      70f
+* The four slices that this testbench leaves out, 6.4 fF of gate load on CK
+* and 7.1 fF on CKB a slice, the wire estimate of habix_top for all seven
+* (4 fF a clock a slice) and, on CK, the encoder branch (14 fF).
+cck    ck     0      68f
+cckb   ckb    0      56f
 
 * ------------------------------------------------------------------------------
 * Slices
@@ -30,7 +33,7 @@ cin1   in1    0      1p
 vr1    r1     0      dc 0.6125
 rr1    r1     inr1   500
 crr1   inr1   0      2.4p
-xs1    vdd 0 in1 inr1 ck ckb out1 habix_slice
+xs1    vdd 0 in1 inr1 bias ck ckb out1 habix_slice
 cout1  out1   0      16f
 
 vh4    h4     0      dc 0.8
@@ -40,7 +43,7 @@ cin4   in4    0      1p
 vr4    r4     0      dc 0.8
 rr4    r4     inr4   500
 crr4   inr4   0      2.4p
-xs4    vdd 0 in4 inr4 ck ckb out4 habix_slice
+xs4    vdd 0 in4 inr4 bias ck ckb out4 habix_slice
 cout4  out4   0      16f
 
 vh7    h7     0      dc 0.9875
@@ -50,7 +53,7 @@ cin7   in7    0      1p
 vr7    r7     0      dc 0.9875
 rr7    r7     inr7   500
 crr7   inr7   0      2.4p
-xs7    vdd 0 in7 inr7 ck ckb out7 habix_slice
+xs7    vdd 0 in7 inr7 bias ck ckb out7 habix_slice
 cout7  out7   0      16f
 
 * ------------------------------------------------------------------------------

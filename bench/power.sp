@@ -25,9 +25,13 @@ vrst   rst_s  0      pwl(0 0 8.5n 0 8.55n {vdd})
 rrst   rst_s  rst_n  50
 
 * ------------------------------------------------------------------------------
-* Input between the range ends, stepping 1 ns after each rising edge
+* Input between the range ends
 * ------------------------------------------------------------------------------
-vsrc   vsrc   0      pulse(0.55 1.05 2n 50p 50p 4.95n 10n)
+* VIN steps 0.65 ns after CLK, 0.4 ns after CK reaches the slices at tt, once
+* the comparators have integrated. A later step leaves the 1 kohm DAC node and
+* a preamplifier of 1 ns too little of the cycle, so slices 1 and 7 stop
+* toggling and the bench gives no figure.
+vsrc   vsrc   0      pulse(0.55 1.05 1.625n 50p 50p 4.95n 10n)
 rsrc   vsrc   vin    1k
 cdac   vin    0      1p
 
@@ -53,6 +57,7 @@ ccode2 code2  0 10f
 * ------------------------------------------------------------------------------
 * Power is averaged over eight cycles, from 21 ns to 61 ns.
 .control
+set num_threads=1
 save v(vdd) i(vvdd) v(refp) i(vrefp) v(refn) i(vrefn) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(code0) v(code1) v(code2)
 tran 10p 62n
 linearize

@@ -52,6 +52,7 @@ ccode2 code2  0 10f
 * Run
 * ------------------------------------------------------------------------------
 .control
+set num_threads=1
 save v(code0) v(code1) v(code2)
 tran 20p 666n
 set wr_singlescale

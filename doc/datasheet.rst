@@ -13,13 +13,18 @@ sky130_fd_sc_hd registers the 3-bit code on the next rising edge. The SAR's
 capacitor array samples the same node as the quantizer, so the comparators are
 built to keep their kick off VIN.
 
+Each slice starts with a static differential preamplifier, habix_preamp,
+whose tail one bias block, habix_bias, sets for all seven. VIN's devices sit
+at a fixed operating point, so nothing on VIN switches, and the preamplifier's
+gain divides the offset and noise of the dynamic comparator behind it.
+
 The comparator is the modified three-stage dynamic comparator of "Three-Stage
 Comparator and Its Modified Version, and the Edge-Race Comparator" (Section
-3.0, Fig. 2). An nMOS and a pMOS preamplifier integrate at once, so the pMOS
-pair's channel charge pushes VIN up while the nMOS pair's pulls it down. Pulsed
-injection paths in the latch conduct only in the gap between the preamplifiers'
-rising and falling nodes, and they carry the decision at the low taps, where
-the nMOS pair has little overdrive at 1.62 V and -40 C.
+3.0, Fig. 2). An nMOS and a pMOS preamplifier integrate at once from the
+static preamplifier's outputs, so the pMOS pair's channel charge pushes those
+outputs up while the nMOS pair's pulls them down. Pulsed injection paths in
+the latch conduct only in the gap between the preamplifiers' rising and
+falling nodes, and they speed up regeneration where one pair is weak.
 
 1.1 Block diagram
 -----------------
@@ -31,15 +36,18 @@ The diagram shows the signal path from the references and VIN to CODE.
    REFP -50R-+--R--+--R--+- ... -+--R--+-- REFN -50R-     habix_ladder: 8 x res_high_po_2p85,
              |   TAP7  TAP6     TAP1   |                   2.4 pF cap_mim_m3_1 on each tap
    VIN -1k-+-+-----+-----+-- ... -+----+
-          1pF  [slice 7][slice 6] [slice 1]               habix_slice: habix_comparator + habix_srlatch
-                 | THERM6 | THERM5  | THERM0
+          1pF  [slice 7][slice 6] [slice 1]               habix_slice: habix_preamp + habix_comparator
+                 | THERM6 | THERM5  | THERM0                           + habix_srlatch
                  +--------+-- ... --+--> habix_encoder --> CODE[2:0]   (ones count, 3 flip-flops)
    CLK --> habix_clkgen --> CK, CKB to the slices, CK to the encoder
+   habix_bias --> BIAS to the seven preamplifier tails
 
 1.2 Operation
 -------------
 
-CLK high is evaluation and CLK low is reset. On the rising edge both
+The static preamplifiers follow VIN all the time, so a decision sees VIN as it
+was about one preamplifier time constant before the edge. CLK high is
+evaluation and CLK low is reset. On the rising edge both dynamic
 preamplifiers integrate, stage 2 turns their outputs into the latch drive and
 the latch decides. The SR latch takes the decision and holds it through the
 reset half cycle, while every dynamic node of the comparator returns to its

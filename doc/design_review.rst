@@ -123,3 +123,51 @@ TP sits about 0.2 V and at ff_hot about 0.4 V below VDD, so at those corners
 the tail shares the limit. The note beside xm13 now says so. The nMOS tail xm3
 holds TN within about 50 mV of VSS at tap 7 at tt and ff_hot, as its note
 says.
+
+Findings 19 to 22 come from the review of revision 3, which puts a static
+preamplifier in front of each comparator. The table gives each with the run
+that covers it.
+
+=====  ========  ===========================================  ===========================================  =============================================
+No.    Severity  Failing case                                 Fix                                          Covered by
+=====  ========  ===========================================  ===========================================  =============================================
+19     serious   A preamplifier at about 12 uA cannot reach   Time constant set from the budgets: at most  preamp bench, tau_tt and tau_ss_cold rows;
+                 a 0.4 ns time constant once its own load     1.0 ns at tt and 1.5 ns at ss_cold, load     power bench, whose measurement fails unless
+                 gates are counted, and with VIN stepping     gates counted. The power bench steps VIN     every THERM and CODE bit toggled; ramp at
+                 1 ns after CK slice 1 may stay on the wrong  right after the comparators' integration.    every corner.
+                 side, so THERM0 would not toggle.
+20     serious   Diode loads set the comparator's common      Common mode stated at each corner. The       preamp bench, cm figures at every corner;
+                 mode to VDD - Vsg(load), about 0.75 V at     comparator's pMOS pair is lvt, so it         decision_time at ss_cold; one-slice kick
+                 ss_cold, so every slice's nMOS pair has      carries the decision at ss_cold, and the     sweep at three corners (Habix kickback
+                 revision 2's tap 1 drive there, and the      kick on the preamplifier outputs is          attempts, Section 5).
+                 pMOS pair cancels at one corner only.        budgeted as uncancelled.
+21     serious   A comparator shrunk to 1/A^2 of its area     Comparator sized for its own sigma of        offset_tap1, offset_tap4, offset_tap7 at
+                 keeps its referred offset near 5 mV, and     2.5 mV x A_min, a quarter to a fifth of      -40, 27 and 85 C; offset breakdown at taps
+                 the root sum reaches 6.6 to 7.0 mV.          revision 2's area.                           1, 4 and 7 (Habix offset breakdown).
+22     serious   The wiring line of the power table was a     Switched wiring held to 35 fF a slice, no    power row at tt; wiring estimate run (make
+                 third of the measured rate, 4.5 uW per fF    net over 8 fF, and the schematic held to     wiring-estimate), which places the 35 fF on
+                 a slice.                                     0.65 mW.                                     a copy of the slice before it is drawn.
+=====  ========  ===========================================  ===========================================  =============================================
+
+Items R8 to R10 come from a review of revision 2 as it landed, made by reading
+its configuration, netlists, benches and open items and by scratch runs on a
+copy. The table gives each with its repair and the run that covers it.
+
+=====  ===========================================  ===========================================  =============================================
+No.    Failing case                                 Repair                                       Covered by
+=====  ===========================================  ===========================================  =============================================
+R8     The open item on the drawn slice's decision  The slice configuration lists habix_slice    signoff run signoff/habix_slice.toml, whose
+       time blamed the sign-off tool. Its rule is   alone, and the decision testbench includes   decision_time/schematic item is measured.
+       that a row on a block whose layout is        the ladder, clock driver and bias block      The drawn slice's own item stays open until
+       missing is not measured, and the             schematics, which signoff inlines where a    the slice is drawn.
+       configuration listed the ladder and the      cell is not listed.
+       clock driver with empty layout keys.
+R9     The revision 2 drawing was a row placer      Drawing taken out of the build. Every row    signoff/pending lists the slice
+       with a metal3 channel router. Its 322 fF of  simulates the revision 3 schematic, and the  configuration's drc, lvs, pex and
+       wiring doubled the power and lost the        slice configuration's layout key is empty.   decision_time items, the layout picture and
+       decision at ss_cold.                                                                      fault_layout_finger until the slice is
+                                                                                                 drawn again.
+R10    The datasheet's schematic figures came from  Every schematic figure now comes from CI's   README and datasheet tables, each naming
+       scratch runs that were not kept, and two of  own run, which holds the schematic.          the run that made it.
+       them missed where the extracted ones met.
+=====  ===========================================  ===========================================  =============================================

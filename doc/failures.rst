@@ -315,7 +315,80 @@ and two stopped at the bench's 10 minute time-out, so the stretch row printed
 no figure. The bench's time-out is now 25 minutes. The samples' work and the
 row are unchanged.
 
-5. Rows still missed
+5. Failures met with revision 3
+===============================
+
+5.1 First-cut preamplifier tail out of saturation
+-------------------------------------------------
+
+The first cut of habix_preamp had a 4/2 um tail in strong inversion and a 4/1 um
+input pair. At tap 1 its tail node sat at 79 mV against 177 mV of vdsat at tt,
+and at 42 mV against 126 mV at ss_cold. The input pair was made 8/1 um, in weak
+inversion, and the tail a wide weakly inverted device (Habix preamplifier and
+bias block, Section 3).
+
+5.2 Decision bench void behind a slow preamplifier
+--------------------------------------------------
+
+With the first-cut preamplifier the decision bench reported that six decisions
+did not flip one cycle after the history, at tt and ss_cold. The preamplifier's
+time constant was 1.6 to 2.9 ns, so it had not followed the 4 mV history step
+by the next edge. The preamplifier was resized for at most 1.0 ns at tt.
+
+5.3 Slice 1 did not follow a full-scale step
+---------------------------------------------
+
+In the power bench THERM0 and CODE0 never toggled with the preamplifier tail at
+three times the bias diode. VIN crosses tap 1 only about 2.2 ns before the next
+edge, and the preamplifier, driven hard to one side, must first pull its high
+output down by about 0.6 V. The cross-coupled load holds that side up, and the
+comparator's reset edge kicks it higher still. A bleed current on the outputs
+or a smaller cross-coupled pair made it toggle but cut the gain to 2.7 to 2.9,
+and removing the cross-coupled pair cut it to 2.5. The tail was raised to 4.5
+times the bias diode instead, which gives about 1.5 times the current, a gain of
+4.0 and a time constant of 0.65 ns at tt, at a cost of about 75 uW (scratch
+runs on copies, Habix power record).
+
+5.4 Regular pMOS pair off at the ss_cold common mode
+----------------------------------------------------
+
+Behind the preamplifier the comparator's inputs sit near 0.8 V at ss_cold, so
+revision 2's pfet_01v8 pair, with a threshold near 1.09 V there, would be off
+at 1.62 V. The pMOS pair is pfet_01v8_lvt, whose source-gate voltage then about
+equals that of the preamplifier's own load.
+
+5.5 nMOS-only comparator out of step again
+------------------------------------------
+
+The charge comparison of the two comparators first read 12.7 fC for the
+nMOS-only comparator, because habix_comparator_nmos still held revision 2's
+sizes. It was rebuilt from the resized stage 1N, stage 2N and latch before the
+pMOS pair was sized, and then read 3.58 fC at tt.
+
+5.6 Decision sweep history at large overdrive
+---------------------------------------------
+
+At 30 mV of overdrive the decision sweep stepped 34 mV into its history level,
+which the preamplifier had not followed by the next edge, so the history
+decision went the wrong way and the run gave no figure. Each trial now starts
+2 mV from the trip point whatever the overdrive.
+
+5.7 Design runs with sample rows started a simulation a sample
+--------------------------------------------------------------
+
+``signoff sim`` on the preamplifier bench, whose hysteresis row has 30 samples,
+started one ngspice a sample at once. Every design-run command now passes
+``--samples 0`` unless it means to run the samples.
+
+5.8 Planted preamplifier-phase fault no longer broke the noise row
+------------------------------------------------------------------
+
+Behind the static preamplifier the nMOS path still decides with the pMOS tail
+on CK, so the noise row barely moved (0.478 to 0.480 mV at tt on a patched
+copy). The fault now fails the power row, through the crowbar between the pMOS
+tail and its reset device in every reset half cycle.
+
+6. Rows still missed
 ====================
 
 The rows below miss on the extracted slice and are listed in signoff/pending.

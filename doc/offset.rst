@@ -277,3 +277,196 @@ figures at 27 C are 16 and 14 percent above the rss at taps 1 and 4, against
 breakdown does not see. On the drawn slice the offset rows give 6.69 / 7.005 /
 7.39 mV at tap 1, 5.27 / 5.50 / 5.90 mV at tap 4 and 6.24 / 5.52 / 3.38 mV at
 tap 7 at -40 / 27 / 85 C (``signoff run signoff/habix.toml``).
+
+5. Revision 3
+=============
+
+In revision 3 the comparator sits behind the static preamplifier, so its
+inputs are the preamplifier outputs (AP and AN), held at a common mode that is
+fixed at a corner but moves between corners. Its offset reaches the input
+divided by the preamplifier's gain, which is 3.4 to 4.3 in the noise bench
+(Section 5.4), so the comparator was shrunk and the breakdown now covers the
+preamplifier's devices as well.
+
+5.1 Operating point
+-------------------
+
+The table below gives the preamplifier output common mode at each corner and
+the drive of each comparator pair 0.1 ns after CK, at the tap 4 common mode.
+The common mode is from ``signoff sim signoff/habix.toml noise --corner
+CORNER``. The drive and the comparator's own delay from CK to OUTN come from a
+scratch deck that holds the comparator alone at 1.144, 0.811 and 1.450 V
+with 3.5 mV between its inputs (build/helper_b/final_CORNER). The nMOS drive
+is the gate-source voltage less the BSIM threshold. The pMOS figure is its
+source-gate voltage with the tail fully on, against the magnitude of its BSIM
+threshold.
+
+=========  =====================  ===========  ====================  ===========
+Corner     Common mode, taps      nMOS pair    pMOS pair, VDD - CM   CK to OUTN
+           1 / 4 / 7 (V)          drive (V)    against Vth (V)       (ns)
+=========  =====================  ===========  ====================  ===========
+tt         1.142 / 1.127 / 1.121  0.42         0.66 against 0.49     0.35
+ss_cold    0.821 / 0.799 / 0.793  0.12         0.81 against 0.81     0.65
+ff_hot     1.442 / 1.428 / 1.421  0.75         0.53 against 0.26     0.25
+=========  =====================  ===========  ====================  ===========
+
+The comparator integrates and decides at the ss_cold common mode. The nMOS
+pair has only 0.12 V of drive there, and the pfet_01v8_lvt pair sits at its
+threshold, yet the nMOS path still integrates in 0.35 to 0.40 ns and the pMOS
+path in 0.59 to 0.64 ns (noise bench, ss_cold). A regular pfet_01v8 pair,
+with a threshold near 1.09 V at ss and -40 C, would be off there, which is why
+the pair is now pfet_01v8_lvt.
+
+5.2 Sizing
+----------
+
+The nMOS pair was sized for an own sigma near 10 mV, which the preamplifier's
+gain divides to under 3 mV. The pMOS pair was then sized to return the nMOS
+pair's channel charge at the tt common mode. Its drive there is about 0.17 V
+against the nMOS pair's 0.42 V, so it needs about eight times the nMOS pair's
+area. The table gives the charge drawn from one input in the first 1.5 ns
+after CK at 1.14 V and tt, against that of habix_comparator_nmos, for each
+pMOS width tried at L 0.5 um (scratch runs, build/helper_b/comp_pW).
+
+====================  ======================
+pMOS pair W/L (um)    Net charge (fC)
+====================  ======================
+none (nMOS only)      3.58
+2/0.5                 2.51
+4.2/0.5               1.67
+6/0.5                 1.20
+9/0.5                 0.47
+10/0.5 (kept)         0.33
+====================  ======================
+
+At the other corners the cancellation is not tuned. With the pair at 10/0.5 um
+the net charge is 0.50 of 2.06 fC at ss_cold and -0.26 of 5.09 fC at ff_hot,
+each at that corner's common mode. The kick on AP and AN is therefore budgeted
+as uncancelled across corners.
+
+Every other device was shrunk to about half its revision 2 area or to minimum
+width, with the lengths kept. The table lists the changes.
+
+============  ==================================  ==================================
+Device        Revision 2                          Revision 3
+============  ==================================  ==================================
+xm1, xm2      nfet_01v8_lvt, 2.4/1                nfet_01v8_lvt, 1.2/0.5
+xm3           nfet_01v8, 2/0.15                   nfet_01v8, 1/0.15
+xm4, xm5      pfet_01v8, 0.6/0.15                 pfet_01v8, 0.42/0.15
+xm6, xm7      pfet_01v8, 3.75/0.2                 pfet_01v8, 1.5/0.2
+xm11, xm12    pfet_01v8, 14/0.15                  pfet_01v8_lvt, 10/0.5
+xm13          pfet_01v8, 4/0.15                   pfet_01v8, 2/0.15
+xm16, xm17    nfet_01v8, 2/0.15                   nfet_01v8, 1/0.2
+xm21, xm23    pfet_01v8, 2/0.15                   pfet_01v8, 1/0.15
+xm24, xm25    nfet_01v8, 2.4/0.2                  nfet_01v8, 1.2/0.2
+xm26, xm27    pfet_01v8, 0.84/0.15                pfet_01v8, 0.6/0.15
+xm28, xm33    nfet_01v8, 1.2/0.2                  nfet_01v8, 0.6/0.2
+xm34, xm35    nfet_01v8, 2/0.15                   nfet_01v8, 1/0.15
+xm36, xm37    pfet_01v8, 0.84/0.15                pfet_01v8, 0.6/0.15
+xm29 to xm32  nfet_01v8, 0.5/0.15                 nfet_01v8, 0.42/0.15
+============  ==================================  ==================================
+
+The injection paths were tuned again at ss_cold, on the comparator alone at
+its ss_cold common mode with 3.5 mV between its inputs. At 0.42, 0.8 and
+1.2 um the comparator decided in 0.645, 0.650 and 0.655 ns and took 238, 250
+and 264 fJ, so the paths stay at minimum width.
+
+One slice now loads CK with 6.4 fF and CKB with 8.0 fF, taken as the charge
+that the clock delivers on its edge divided by VDD (tt). The decision and
+offset benches model the slices that they leave out with that load, and the
+clock driver's chains were scaled to 0.85 for it. Into an estimate of the
+macro's load (86 fF on CK and 84 fF on CKB) the driver holds CK and CKB
+within 8 ps of each other at tt, ss_cold and ff_hot, with 20 to 80 percent
+edges of 43 to 71 ps, and takes 195 uW at tt against 208 uW before.
+
+5.3 Offset breakdown
+--------------------
+
+The breakdown now moves the gate of every device of habix_preamp (instance
+xpre) as well as of habix_comparator (xcomp). The table below is from
+``signoff sim bench/design/breakdown.toml breakdown --corner tt``
+(build/helper_b/bd2, schematic, tt, 27 C), with the 30-sample figures at 27 C
+from the offset run of Section 5.4. Devices with a share under 0.3 mV at every
+tap are summed under "others", and the gain and share columns are in V/V and
+mV.
+
+============  ===============================  ======  ==============  ==============  ==============
+Device        Model, W/L (um)                  Sigma   Tap 1           Tap 4           Tap 7
+                                               (mV)    gain   share    gain   share    gain   share
+============  ===============================  ======  ==============  ==============  ==============
+xpre.xm4      pfet_01v8_lvt, 2.4/0.8              7.9  -0.332   2.61   -0.324   2.55   -0.316   2.49
+xpre.xm5      pfet_01v8_lvt, 2.4/0.8              7.9  +0.332   2.61   +0.324   2.55   +0.320   2.52
+xpre.xm2      nfet_01v8_lvt, 8/1                  1.9  +1.000   1.93   +1.000   1.93   +1.000   1.93
+xpre.xm1      nfet_01v8_lvt, 8/1                  1.9  -1.000   1.93   -1.000   1.93   -1.000   1.93
+xcomp.xm1     nfet_01v8_lvt, 1.2/0.5              7.0  -0.273   1.93   -0.270   1.90   -0.266   1.87
+xcomp.xm2     nfet_01v8_lvt, 1.2/0.5              7.0  +0.273   1.93   +0.270   1.90   +0.266   1.87
+xpre.xm6      pfet_01v8_lvt, 0.6/0.8             15.7  -0.082   1.29   -0.082   1.29   -0.078   1.23
+xpre.xm7      pfet_01v8_lvt, 0.6/0.8             15.7  +0.082   1.29   +0.078   1.23   +0.078   1.23
+xcomp.xm7     pfet_01v8, 1.5/0.2                 10.7  -0.078   0.84   -0.074   0.79   -0.070   0.75
+xcomp.xm6     pfet_01v8, 1.5/0.2                 10.7  +0.074   0.79   +0.070   0.75   +0.070   0.75
+xcomp.xm28    nfet_01v8, 0.6/0.2                  9.7  -0.039   0.38   -0.035   0.34   -0.035   0.34
+xcomp.xm25    nfet_01v8, 1.2/0.2                  6.9  -0.055   0.37   -0.055   0.37   -0.051   0.35
+xcomp.xm24    nfet_01v8, 1.2/0.2                  6.9  +0.055   0.37   +0.051   0.35   +0.051   0.35
+xcomp.xm33    nfet_01v8, 0.6/0.2                  9.7  +0.035   0.34   +0.035   0.34   +0.035   0.34
+others                                                          0.13            0.16            0.15
+rss                                                             5.80            5.70            5.62
+30 samples                                                      8.03            5.81            5.24
+============  ===============================  ======  ==============  ==============  ==============
+
+The nominal trip points are +0.24, +0.21 and +0.19 mV. At tt the nMOS path
+decides at every tap, with a gain of 0.27 from the comparator's nMOS pair to
+the input, which is the inverse of the preamplifier's gain. The comparator's
+pMOS pair has a gain under 0.01, so its area buys kick cancellation, not
+offset. The input devices were run at -5 mV too, and their gains agree with
+the +5 mV runs within 0.004.
+
+The preamplifier holds 4.94 mV of the 5.80 mV rss at tap 1, most of it in its
+diode loads (xm4 and xm5, 3.69 mV together). The comparator adds 3.05 mV,
+2.73 mV of it in its nMOS pair, against the 2.5 mV line of the offset budget.
+At taps 4 and 7 the 30-sample figures lie within 8 percent of the rss. At
+tap 1 the figure is 38 percent above it. A scratch run that swapped the input
+levels of slices 1 and 4 moved the excess with slice 1's mismatch draws (Habix
+tap 1 offset record, Section 3), so it is not a property of the tap 1
+operating point.
+
+5.4 Results
+-----------
+
+The table gives every row of the comparator's block at the three corners, on
+the schematic, with the preamplifier as it stood during the runs. Each figure
+comes from ``signoff sim signoff/habix.toml BENCH --corner CORNER``, and the
+offset rows from ``signoff sim signoff/habix.toml offset --corner tt --samples
+30 --at temp=-40,27,85 -j 2`` (build/helper_b/off3).
+
+==============================  =========  ======================================  ==============
+Row                             Limit      tt / ss_cold / ff_hot                   Run
+==============================  =========  ======================================  ==============
+decision_time                   2.0 ns     0.553 / 0.991 / 0.410 ns                dec_final
+noise                           1 mV       0.478 / 0.418 / 0.541 mV                noise_final
+kickback                        5 mV       2.08 / 1.58 / 3.05 mV                   kick_final
+offset_tap1, -40 / 27 / 85 C    7 mV       8.11 / 8.03 / 8.29 mV, missed           off3
+offset_tap4, -40 / 27 / 85 C    7 mV       5.78 / 5.81 / 6.10 mV                   off3
+offset_tap7, -40 / 27 / 85 C    7 mV       4.84 / 5.24 / 5.85 mV                   off3
+==============================  =========  ======================================  ==============
+
+The noise bench splits each tap's figure into the preamplifier's part over
+1/(4 tau) and the comparator's part divided by the gain. The table gives
+tap 1, which is the worst tap at ss_cold and ff_hot and 0.004 mV below tap 4
+at tt.
+
+=========  ======  =========  ===================  ==================
+Corner     Gain    tau (ns)   Preamplifier (mV)    Comparator (mV)
+=========  ======  =========  ===================  ==================
+tt         3.83    0.92       0.391                0.267
+ss_cold    3.37    0.98       0.364                0.205
+ff_hot     4.17    0.87       0.435                0.321
+=========  ======  =========  ===================  ==================
+
+The comparator alone takes 329 fJ a decision at tt (238 fJ at ss_cold and
+448 fJ at ff_hot), measured on its own supply over one cycle at the tt common
+mode with 3.5 mV between its inputs. That is 183 fC a decision, or 37 uA at
+200 MHz, and 461 uW for seven comparators against the 210 uW line of the power
+budget. About 70 fJ of it is the pMOS pair that the kick cancellation at tt
+asks for (258 fJ with the pair at 2/0.5 um). The whole circuit drew 0.952 mW at
+tt in the power bench's waveform (build/helper_b/power_final), but the bench
+gives no figure, because THERM0 did not toggle between 21 and 61 ns.

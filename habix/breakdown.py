@@ -1,5 +1,5 @@
 # ==============================================================================
-# breakdown.py : comparator offset breakdown by device
+# breakdown.py : slice offset breakdown by device
 # ==============================================================================
 
 import argparse
@@ -23,9 +23,13 @@ AVT_MV_UM = {
 
 TAPS       = (1, 4, 7)
 STEP_V     = 0.005
+PREAMP     = "habix_preamp"
 COMPARATOR = "habix_comparator"
 SLICE      = "habix_slice"
 TRIAL      = "_trial"
+
+# slice instance of each block whose devices are broken down
+BLOCKS = (("xpre", PREAMP), ("xcomp", COMPARATOR))
 COLUMNS    = ["device", "model", "w", "l", "gate_offset_v"] + [f"trip_tap{tap}_mv" for tap in TAPS]
 
 
@@ -121,10 +125,10 @@ def input_devices(found, inputs=("inp", "inn")):
 # Trial netlists
 # ------------------------------------------------------------------------------
 
-def trial_comparator(text, device=None, offset_v=0.0):
+def trial_block(text, block, device=None, offset_v=0.0):
     # The named device's gate moves to a new node, offset_v above its own net
-    body = subckt_body(text, COMPARATOR)
-    lines = [body[0].replace(COMPARATOR, COMPARATOR + TRIAL, 1)]
+    body = subckt_body(text, block)
+    lines = [body[0].replace(block, block + TRIAL, 1)]
     hits = 0
     for line in body[1:-1]:
         words = line.split()
@@ -137,22 +141,27 @@ def trial_comparator(text, device=None, offset_v=0.0):
         else:
             lines.append(line)
     if device is not None and hits != 1:
-        raise BreakdownError(f"{COMPARATOR} has no device {device}")
+        raise BreakdownError(f"{block} has no device {device}")
     return "\n".join(lines + [body[-1]]) + "\n"
 
 
 def trial_slice(text):
     body = subckt_body(text, SLICE)
     lines = [body[0].replace(SLICE, SLICE + TRIAL, 1)]
+    hits = {block: 0 for _, block in BLOCKS}
     for line in body[1:-1]:
         words = line.split()
-        if words[-1] == COMPARATOR:
-            words[-1] = COMPARATOR + TRIAL
+        if words[-1] in hits:
+            hits[words[-1]] += 1
+            words[-1] += TRIAL
         lines.append(" ".join(words))
+    for block, count in hits.items():
+        if count != 1:
+            raise BreakdownError(f"{SLICE} holds {count} instances of {block}, one is needed")
     return "\n".join(lines + [body[-1]]) + "\n"
 
 
-def trial_deck(bench, comparator, slice_text, latch_path, header, netlist):
+def trial_deck(bench, blocks, slice_text, latch_path, header, netlist):
     # Title line first, then the kit, the cells and the typed-out copies
     title, rest = bench.split("\n", 1)
     rest = re.sub(rf"(?m)^(x\S+\s.*\s){SLICE}\s*$", rf"\g<1>{SLICE}{TRIAL}", rest)
@@ -164,8 +173,7 @@ def trial_deck(bench, comparator, slice_text, latch_path, header, netlist):
     return "\n".join([title,
                       f".include {header}",
                       f".include {netlist}",
-                      f".include {latch_path}",
-                      comparator, slice_text, rest])
+                      f".include {latch_path}"] + list(blocks) + [slice_text, rest])
 
 
 # ------------------------------------------------------------------------------
@@ -272,9 +280,18 @@ def simulate(folder, name, deck):
     return read_trips(text)
 
 
+def split_name(name):
+    # "xcomp.xm1" names device xm1 of the block in slice instance xcomp
+    instance, _, device = name.partition(".")
+    blocks = dict(BLOCKS)
+    if instance not in blocks or not device:
+        raise BreakdownError(f"'{name}' is not a device of {', '.join(blocks)}")
+    return blocks[instance], device
+
+
 def run(args):
     root = Path(args.root)
-    comparator_text = (root / "spice" / f"{COMPARATOR}.spice").read_text()
+    texts = {block: (root / "spice" / f"{block}.spice").read_text() for _, block in BLOCKS}
     slice_text = trial_slice((root / "spice" / f"{SLICE}.spice").read_text())
     bench = (root / "bench" / "offset.sp").read_text()
     folder = Path(os.environ.get("SIGNOFF_DIR", args.folder)) / "trials"
@@ -283,16 +300,21 @@ def run(args):
     netlist = os.environ["SIGNOFF_NETLIST"]
     latch = (root / "spice" / "habix_srlatch.spice").resolve()
 
-    found = devices(comparator_text)
-    trials = [(None, 0.0)] + [(device.name, STEP_V) for device in found]
-    trials += [(device.name, -STEP_V) for device in input_devices(found)]
-    by_name = {device.name: device for device in found}
+    by_name = {}
+    trials = [(None, 0.0)]
+    for instance, block in BLOCKS:
+        found = devices(texts[block], block)
+        by_name.update({f"{instance}.{device.name}": device for device in found})
+        trials += [(f"{instance}.{device.name}", STEP_V) for device in found]
+        trials += [(f"{instance}.{device.name}", -STEP_V) for device in input_devices(found)]
 
     def one(trial):
         name, offset = trial
-        tag = "none" if name is None else f"{name}_{'plus' if offset > 0 else 'minus'}"
-        deck = trial_deck(bench, trial_comparator(comparator_text, name, offset), slice_text,
-                          latch, header, netlist)
+        target = split_name(name) if name else (None, None)
+        blocks = [trial_block(texts[block], block, target[1] if block == target[0] else None, offset)
+                  for _, block in BLOCKS]
+        tag = "none" if name is None else f"{name.replace('.', '_')}_{'plus' if offset > 0 else 'minus'}"
+        deck = trial_deck(bench, blocks, slice_text, latch, header, netlist)
         return trial, simulate(folder, tag, deck)
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -326,7 +348,7 @@ def report(rows, sampled):
             key = f"trip_tap{tap}_mv"
             gains.append(f"{sensitivity(base[key], plus[name][key], STEP_V):+.3f}"
                          f"/{sensitivity(base[key], minus[name][key], -STEP_V):+.3f}")
-        lines.append(f"linearity {name:6s} +5/-5 mV at taps 1, 4, 7: {'  '.join(gains)}")
+        lines.append(f"linearity {name:12s} +5/-5 mV at taps 1, 4, 7: {'  '.join(gains)}")
 
     figures = {}
     for tap in TAPS:
@@ -334,11 +356,11 @@ def report(rows, sampled):
         figures[f"rss_tap{tap}_mv"] = total
         lines.append("")
         lines.append(f"Tap {tap}, nominal trip {base[f'trip_tap{tap}_mv']:+.3f} mV")
-        lines.append(f"{'device':8s} {'sensitivity':>11s} {'sigma mV':>9s} {'share mV':>9s} {'of var %':>9s}")
+        lines.append(f"{'device':12s} {'sensitivity':>11s} {'sigma mV':>9s} {'share mV':>9s} {'of var %':>9s}")
         for name, gain, sigma, share in table[tap]:
-            lines.append(f"{name:8s} {gain:+11.4f} {sigma:9.3f} {share:9.3f} {100 * share ** 2 / total ** 2:9.1f}")
+            lines.append(f"{name:12s} {gain:+11.4f} {sigma:9.3f} {share:9.3f} {100 * share ** 2 / total ** 2:9.1f}")
         sample_text = f"{sampled[tap]:.3f} mV" if tap in sampled else "not run"
-        lines.append(f"{'rss':8s} {'':11s} {'':9s} {total:9.3f}    30 samples: {sample_text}")
+        lines.append(f"{'rss':12s} {'':11s} {'':9s} {total:9.3f}    30 samples: {sample_text}")
     return lines, figures
 
 
@@ -348,7 +370,7 @@ def report(rows, sampled):
 
 def parser():
     options = argparse.ArgumentParser(prog="python3 -m habix.breakdown",
-                                      description="Offset breakdown of habix_comparator by device.")
+                                      description="Offset breakdown of habix_slice by preamplifier and comparator device.")
     steps = options.add_subparsers(dest="step", required=True)
     trial = steps.add_parser("run", help="simulate every trial (inside a signoff command bench)")
     trial.add_argument("--root", default=".")

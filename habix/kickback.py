@@ -23,6 +23,8 @@ def parser():
                          help="report the reference kick over the node kick")
     options.add_argument("--node", required=True, help="node vector, for example 'v(vin)'")
     options.add_argument("--reference", help="reference node vector (with --ratio)")
+    options.add_argument("--also", action="append", default=[], metavar="NODE",
+                         help="another node vector whose kick is printed, for example 'v(xhabix.ap)'")
     options.add_argument("--period", type=waves.number, required=True, help="clock period (s)")
     options.add_argument("--first-edge", type=waves.number, required=True,
                          help="rising clock edge that starts cycle 1 (s)")
@@ -48,6 +50,15 @@ def worst_kick(time, signal, first_edge, period, cycles):
         values = np.concatenate((waves.value_at(time, signal, [edge]), signal[inside]))
         kicks.append(np.max(np.abs(values - level)))
     return max(kicks)
+
+
+def node_name(node):
+    # v(xhabix.ap) becomes xhabix_ap
+    inner = re.fullmatch(r"\s*v\((.+)\)\s*", node, flags=re.IGNORECASE)
+    name = re.sub(r"[^A-Za-z0-9_]", "_", (inner.group(1) if inner else node).strip()).lower()
+    if not name.strip("_"):
+        raise waves.WaveError(f"'{node}' names no node")
+    return name
 
 
 def file_kicks(path, nodes, args):
@@ -78,25 +89,38 @@ def measure(args):
     if repeated:
         raise waves.WaveError(f"files share the name {', '.join(repeated)}")
 
+    also = [node_name(node) for node in args.also]
+    if len(set(also)) != len(also):
+        raise waves.WaveError("an --also node is named twice")
+    watched = [args.node] + ([args.reference] if args.ratio else []) + args.also
+    kicks = {name: file_kicks(path, watched, args) for name, path in zip(names, args.files)}
+
     # Node kick alone
     if not args.ratio:
-        kicks = {name: file_kicks(path, [args.node], args)[0]
-                 for name, path in zip(names, args.files)}
-        figures = {"kickback_mv": 1e3 * max(kicks.values())}
+        figures = {"kickback_mv": 1e3 * max(kick[0] for kick in kicks.values())}
         for name, kick in kicks.items():
-            figures[f"kick_{name}_mv"] = 1e3 * kick
-        return figures
+            figures[f"kick_{name}_mv"] = 1e3 * kick[0]
 
     # Reference kick over node kick
-    ratios = {}
-    for name, path in zip(names, args.files):
-        node_kick, reference_kick = file_kicks(path, [args.node, args.reference], args)
-        if node_kick == 0:
-            raise waves.WaveError(f"{path}: {args.node} has no kick, so the ratio is undefined")
-        ratios[name] = reference_kick / node_kick
-    figures = {"ratio": min(ratios.values())}
-    for name, ratio in ratios.items():
-        figures[f"ratio_{name}"] = ratio
+    else:
+        ratios = {}
+        for (name, (node_kick, reference_kick, *_)), path in zip(kicks.items(), args.files):
+            if node_kick == 0:
+                raise waves.WaveError(f"{path}: {args.node} has no kick, so the ratio is undefined")
+            ratios[name] = reference_kick / node_kick
+        figures = {"ratio": min(ratios.values())}
+        for name, ratio in ratios.items():
+            figures[f"ratio_{name}"] = ratio
+
+    # Other nodes, worst and by file
+    offset = len(watched) - len(also)
+    for index, node in enumerate(also, offset):
+        extra = {f"kick_{node}_mv": 1e3 * max(kick[index] for kick in kicks.values())}
+        extra.update({f"kick_{node}_{name}_mv": 1e3 * kick[index] for name, kick in kicks.items()})
+        clash = sorted(set(extra) & set(figures))
+        if clash:
+            raise waves.WaveError(f"figure {clash[0]} would be printed twice")
+        figures.update(extra)
     return figures
 
 

@@ -89,19 +89,56 @@ class DecisionTime:
 
 
 # ------------------------------------------------------------------------------
+# Preamplifier settling
+# ------------------------------------------------------------------------------
+
+def preamp_filter(vin, tau, delay=HALF_PERIOD):
+    # Each level is held from its step, a delay before its decision, until the
+    # next step, and the preamplifier output follows it with one pole:
+    # p[n] = u[n] + (p(step) - u[n]) exp(-delay / tau), where p(step) is
+    # p[n-1] relaxed toward u[n-1] for the rest of the cycle. The output starts
+    # settled on the first level. tau holds one time constant (s) a row of vin.
+    vin = np.asarray(vin, dtype=float)
+    tau = np.asarray(tau, dtype=float)
+    rows = np.atleast_2d(vin)
+    if rows.ndim != 2 or tau.shape not in ((), (rows.shape[0],)):
+        raise ModelError("the preamplifier filter needs one time constant a row of levels")
+    if np.any(tau < 0) or not np.all(np.isfinite(tau)) or delay <= 0 or delay > 2 * HALF_PERIOD:
+        raise ModelError("the preamplifier filter needs time constants of at least 0 and a delay inside the cycle")
+    with np.errstate(divide="ignore"):
+        inside = np.where(tau > 0, np.exp(-delay / np.where(tau > 0, tau, 1.0)), 0.0)
+        rest = np.where(tau > 0, np.exp(-(2 * HALF_PERIOD - delay) / np.where(tau > 0, tau, 1.0)), 0.0)
+    inside = np.broadcast_to(inside, rows.shape[:1])
+    rest = np.broadcast_to(rest, rows.shape[:1])
+
+    output = np.empty_like(rows)
+    if rows.shape[1] == 0:
+        return output if vin.ndim > 1 else output[0]
+    previous_level = rows[:, 0]
+    previous_output = rows[:, 0]
+    for sample in range(rows.shape[1]):
+        level = rows[:, sample]
+        at_step = previous_level + (previous_output - previous_level) * rest
+        output[:, sample] = level + (at_step - level) * inside
+        previous_level, previous_output = level, output[:, sample]
+    return output if vin.ndim > 1 else output[0]
+
+
+# ------------------------------------------------------------------------------
 # Quantizer
 # ------------------------------------------------------------------------------
 
 class Quantizer:
-    # Comparator k trips when VIN + kick(VIN) + noise_k passes tap_k +
-    # offset_k, where the offset is the systematic offset plus the mismatch
-    # offset of the run that measured it. The kick is the input-referred
-    # effect of the shared VIN node's disturbance at each level, on the slice
-    # that trips there. A decision that would flip its SR latch later than the
-    # half cycle leaves the latch holding its last state.
+    # Comparator k trips when P_k(VIN) + kick(VIN) + noise_k passes tap_k +
+    # offset_k, where P_k is VIN through slice k's preamplifier pole and the
+    # offset is the systematic offset plus the mismatch offset of the run that
+    # measured it. The kick is the input-referred effect of the shared VIN
+    # node's disturbance at each level, on the slice that trips there. A
+    # decision that would flip its SR latch later than the half cycle leaves
+    # the latch holding its last state.
 
     def __init__(self, taps, offsets, kick_levels=None, kick=None, noise_taps=None,
-                 noise_rms=None, decision=None):
+                 noise_rms=None, decision=None, preamp_taps=None, preamp_tau=None):
         self.taps = np.asarray(taps, dtype=float)
         self.offsets = np.asarray(offsets, dtype=float)
         if self.taps.shape != (SLICES,) or self.offsets.shape != (SLICES,):
@@ -121,8 +158,16 @@ class Quantizer:
             self.noise_rms = np.asarray(noise_rms, dtype=float)
             if self.noise_taps.shape != self.noise_rms.shape or np.any(self.noise_rms < 0):
                 raise ModelError("noise needs one rms value of at least 0 a tap")
+        if preamp_tau is None:
+            self.preamp_taps, self.preamp_tau = np.array([1.0]), np.zeros(1)
+        else:
+            self.preamp_taps = np.asarray(preamp_taps, dtype=float)
+            self.preamp_tau = np.asarray(preamp_tau, dtype=float)
+            if (self.preamp_taps.ndim != 1 or self.preamp_tau.shape != self.preamp_taps.shape
+                    or np.any(np.diff(self.preamp_taps) <= 0) or np.any(self.preamp_tau < 0)):
+                raise ModelError("the preamplifier needs rising taps and one time constant of at least 0 a tap")
         self.decision = decision
-        for name in ("taps", "offsets", "kick_levels", "kick", "noise_rms"):
+        for name in ("taps", "offsets", "kick_levels", "kick", "noise_rms", "preamp_tau"):
             if not np.all(np.isfinite(getattr(self, name))):
                 raise ModelError(f"{name} holds a value that is not finite")
 
@@ -137,9 +182,13 @@ class Quantizer:
     def noise_sigma(self):
         return np.interp(np.arange(1, SLICES + 1), self.noise_taps, self.noise_rms)
 
+    def tau(self):
+        return np.interp(np.arange(1, SLICES + 1), self.preamp_taps, self.preamp_tau)
+
     def bits(self, vin, rng=None):
         vin = np.asarray(vin, dtype=float)
-        seen = np.tile(vin + self.kick_at(vin), (SLICES, 1))
+        filtered = preamp_filter(np.tile(vin, (SLICES, 1)), self.tau())
+        seen = filtered + self.kick_at(vin)
         if rng is not None:
             seen = seen + rng.standard_normal(seen.shape) * self.noise_sigma()[:, None]
         overdrive = seen - self.thresholds[:, None]
@@ -266,7 +315,7 @@ def load_params(path):
     return params
 
 
-def from_params(params, ladder=True, kick=True, noise=True, decision=True):
+def from_params(params, ladder=True, kick=True, noise=True, decision=True, preamp=True):
     segments = field(params, "segments_ohm", (CODES,))
     source = float(field(params, "source_ohm", ()))
     offsets = field(params, "offsets_v", (SLICES,))
@@ -278,6 +327,9 @@ def from_params(params, ladder=True, kick=True, noise=True, decision=True):
     if noise:
         options["noise_taps"] = field(params, "noise_taps")
         options["noise_rms"] = field(params, "noise_rms_v", options["noise_taps"].shape)
+    if preamp:
+        options["preamp_taps"] = field(params, "preamp_taps")
+        options["preamp_tau"] = field(params, "preamp_tau_ns", options["preamp_taps"].shape) * 1e-9
     if decision:
         options["decision"] = DecisionTime(field(params, "decision_taps"), field(params, "decision_overdrive_v"),
                                            field(params, "decision_rise_ns"), field(params, "decision_fall_ns"))

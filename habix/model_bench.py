@@ -42,6 +42,13 @@ KICK_HOLD          = 3
 PLAYBACK_STEP      = 20e-12
 PLAYBACK_TOLERANCE = 30e-6
 
+# Preamplifier step response
+PREAMP_STEP    = 0.002
+PREAMP_EARLY   = 24.9e-9
+PREAMP_SETTLED = 29.9e-9
+PREAMP_STOP    = 30e-9
+PREAMP_DRIFT   = 0.01
+
 # Decision time against overdrive, with trip points to 20 uV
 DECISION_TAPS   = (1, 4, 7)
 DECISION_ROUNDS = 14
@@ -239,6 +246,27 @@ def read_noise(log):
     return np.array(rms)
 
 
+def read_preamp(log):
+    # The output must have settled within 1 % of its change over the last
+    # 5 ns, or the 63 % point was read against a level still moving.
+    names = [f"{kind}_tap{k}{unit}" for k in DECISION_TAPS
+             for kind, unit in (("tau", "_ns"), ("gain", ""), ("drift", "_uv"))]
+    figures = spicelog.read_figures(log, names)
+    taus = []
+    for k in DECISION_TAPS:
+        tau, gain = figures[f"tau_tap{k}_ns"], figures[f"gain_tap{k}"]
+        if tau <= 0:
+            raise waves.WaveError(f"{log}: preamplifier at tap {k} never reached 63 % of its step")
+        if gain <= 0:
+            raise waves.WaveError(f"{log}: preamplifier at tap {k} has a gain of {gain:g}")
+        change = gain * PREAMP_STEP * 1e6
+        if abs(figures[f"drift_tap{k}_uv"]) > PREAMP_DRIFT * change:
+            raise waves.WaveError(f"{log}: preamplifier at tap {k} had not settled by "
+                                  f"{PREAMP_SETTLED * 1e9:g} ns")
+        taus.append(tau)
+    return np.array(taus)
+
+
 def corners(x, y, tolerance):
     # Fewest samples whose straight lines stay within the tolerance of every
     # sample, first and last kept. Each PWL corner is a simulator breakpoint.
@@ -290,6 +318,14 @@ def trip_params(trips):
             "offsets_v": (trips["trips_v"] - trips["taps_v"]).tolist()}
 
 
+def trip_lag(tau_ns):
+    # The trip search steps its input one ramp step at the CLK falling edge,
+    # half a cycle before the decision, so an unsettled preamplifier makes a
+    # trip point read high by the part of the step still missing. The model
+    # filters its own input, so this part is taken off the offsets.
+    return RAMP_STEP * np.exp(-model.HALF_PERIOD / (np.asarray(tau_ns, dtype=float) * 1e-9))
+
+
 def trips_deck(setting, kicks=None):
     if kicks is None:
         kicks = [f"vk{k}    k{k}     s{k}     dc 0" for k in range(1, 8)]
@@ -308,6 +344,11 @@ def decision_deck(setting):
     return deck("decision", dict(setting.values(), SPAN=TRIP_SPAN, ROUNDS=DECISION_ROUNDS, OVERDRIVES=overdrives))
 
 
+def preamp_deck(setting):
+    return deck("preamp", dict(setting.values(), STEP=PREAMP_STEP, EARLY=f"{PREAMP_EARLY:.4e}",
+                               SETTLED=f"{PREAMP_SETTLED:.4e}", STOP=f"{PREAMP_STOP:.4e}"))
+
+
 def playback_deck(setting, runs):
     _, judged, _ = kick_source(model.ideal_levels())
     return trips_deck(setting, kick_playback(runs["kick"] / "kick.txt", judged))
@@ -319,6 +360,7 @@ def block_chains(setting):
     kick = [("kick", lambda runs: kick_deck(setting)),
             ("kicktrips", lambda runs: playback_deck(setting, runs))]
     slices = [("trips", lambda runs: trips_deck(setting)),
+              ("preamp", lambda runs: preamp_deck(setting)),
               ("decision", lambda runs: decision_deck(setting)),
               ("noise", lambda runs: noise_deck(setting))]
     return kick, slices
@@ -332,6 +374,14 @@ def block_params(runs):
     kicked = read_trips(runs["kicktrips"] / "kicktrips.log")
     params["kick_levels_v"] = model.ideal_levels().tolist()
     params["kick_v"] = (trips["trips_v"] - kicked["trips_v"]).tolist()
+
+    # slice offsets without the trip search's settling lag
+    tau_ns = read_preamp(runs["preamp"] / "preamp.log")
+    params["preamp_taps"] = list(DECISION_TAPS)
+    params["preamp_tau_ns"] = tau_ns.tolist()
+    lag = trip_lag(np.interp(np.arange(1, 8), DECISION_TAPS, tau_ns))
+    params["trip_lag_v"] = lag.tolist()
+    params["offsets_v"] = (np.asarray(params["offsets_v"]) - lag).tolist()
 
     noise_rms = read_noise(runs["noise"] / "noise.log")
     params["noise_taps"] = list(DECISION_TAPS)
@@ -392,6 +442,8 @@ def bench_model(setting):
     for k in range(1, 8):
         figures[f"model_transition{k}_v"] = float(levels[k - 1])
         figures[f"transistor_transition{k}_v"] = float(measured[k - 1])
+    for k, tau in zip(DECISION_TAPS, params["preamp_tau_ns"]):
+        figures[f"preamp_tau_tap{k}_ns"] = float(tau)
     return figures
 
 
@@ -418,7 +470,7 @@ def bench_levels(setting):
     params = stamp(trip_params(read_trips(runs["trips"] / "trips.log")), setting)
     write_json(setting.folder / "params.json", params, "levels")
 
-    quantizer = model.from_params(params, kick=False, noise=False, decision=False)
+    quantizer = model.from_params(params, kick=False, noise=False, decision=False, preamp=False)
     levels, counts = model.ramp_levels(quantizer, RAMP_STEPS)
     write_json(setting.folder / "histograms.json", {
         "ramp_steps": RAMP_STEPS, "ramp_start_v": model.REFN, "ramp_stop_v": model.REFP,

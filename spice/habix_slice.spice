@@ -1,13 +1,17 @@
 * ==============================================================================
-* habix_slice.spice : comparator slice with SR latch and output driver
+* habix_slice.spice : comparator slice, preamplifier to output driver
 * ==============================================================================
 
+.include habix_preamp.spice
 .include habix_comparator.spice
 .include habix_srlatch.spice
 
-.subckt habix_slice vdd vss inp inn ck ckb out
+.subckt habix_slice vdd vss inp inn bias ck ckb out
 
-xcomp vdd vss inp inn ck ckb outp outn habix_comparator
+* static preamplifier, so nothing switches on VIN
+xpre  vdd vss inp inn bias ap an habix_preamp
+
+xcomp vdd vss ap an ck ckb outp outn habix_comparator
 
 * OUTN falls when inp is above inn, which resets q, so the inverter gives out high
 xlatch vdd vss outp outn q habix_srlatch

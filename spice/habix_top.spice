@@ -1,8 +1,8 @@
 * ==============================================================================
 * habix_top.spice : Habix 3-bit flash quantizer macro
 * ==============================================================================
-* The leaf blocks (habix_slice, habix_ladder, habix_clkgen, habix_encoder) are
-* included by the testbench, so each is defined once.
+* The leaf blocks (habix_slice, habix_ladder, habix_clkgen, habix_bias,
+* habix_encoder) are included by the testbench, so each is defined once.
 
 .subckt habix_top vdd vss vin refp refn clk rst_n
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
@@ -13,6 +13,11 @@
 xladder refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss habix_ladder
 
 * ------------------------------------------------------------------------------
+* Preamplifier bias
+* ------------------------------------------------------------------------------
+xbias vdd vss bias habix_bias
+
+* ------------------------------------------------------------------------------
 * Clock driver
 * ------------------------------------------------------------------------------
 xclk vdd vss clk ck ckb habix_clkgen
@@ -20,13 +25,13 @@ xclk vdd vss clk ck ckb habix_clkgen
 * ------------------------------------------------------------------------------
 * Slices, tap 1 nearest the clock driver
 * ------------------------------------------------------------------------------
-xslice1 vdd vss vin_1 tap1_s ck_1 ckb_1 therm0_s habix_slice
-xslice2 vdd vss vin_2 tap2_s ck_2 ckb_2 therm1_s habix_slice
-xslice3 vdd vss vin_3 tap3_s ck_3 ckb_3 therm2_s habix_slice
-xslice4 vdd vss vin_4 tap4_s ck_4 ckb_4 therm3_s habix_slice
-xslice5 vdd vss vin_5 tap5_s ck_5 ckb_5 therm4_s habix_slice
-xslice6 vdd vss vin_6 tap6_s ck_6 ckb_6 therm5_s habix_slice
-xslice7 vdd vss vin_7 tap7_s ck_7 ckb_7 therm6_s habix_slice
+xslice1 vdd vss vin_1 tap1_s bias_1 ck_1 ckb_1 therm0_s habix_slice
+xslice2 vdd vss vin_2 tap2_s bias_2 ck_2 ckb_2 therm1_s habix_slice
+xslice3 vdd vss vin_3 tap3_s bias_3 ck_3 ckb_3 therm2_s habix_slice
+xslice4 vdd vss vin_4 tap4_s bias_4 ck_4 ckb_4 therm3_s habix_slice
+xslice5 vdd vss vin_5 tap5_s bias_5 ck_5 ckb_5 therm4_s habix_slice
+xslice6 vdd vss vin_6 tap6_s bias_6 ck_6 ckb_6 therm5_s habix_slice
+xslice7 vdd vss vin_7 tap7_s bias_7 ck_7 ckb_7 therm6_s habix_slice
 
 * ------------------------------------------------------------------------------
 * Encoder
@@ -86,6 +91,22 @@ cckb4   ckb_4  vss    4f
 cckb5   ckb_5  vss    4f
 cckb6   ckb_6  vss    4f
 cckb7   ckb_7  vss    4f
+
+* BIAS runs beside the taps, 1 um wide on metal 2
+rbias1  bias   bias_1 10
+rbias2  bias_1 bias_2 10
+rbias3  bias_2 bias_3 10
+rbias4  bias_3 bias_4 10
+rbias5  bias_4 bias_5 10
+rbias6  bias_5 bias_6 10
+rbias7  bias_6 bias_7 10
+cbias1  bias_1 vss    2.5f
+cbias2  bias_2 vss    2.5f
+cbias3  bias_3 vss    2.5f
+cbias4  bias_4 vss    2.5f
+cbias5  bias_5 vss    2.5f
+cbias6  bias_6 vss    2.5f
+cbias7  bias_7 vss    2.5f
 
 * taps from the ladder to each slice, 40 um
 rtap1   tap1   tap1_s 20

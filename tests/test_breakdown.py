@@ -19,6 +19,21 @@ xm13  tp   ckb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=
 .ends habix_comparator
 """
 
+PREAMP = """\
+.subckt habix_preamp vdd vss inp inn bias outp outn
+xm1    outn   inp    tail   vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xm4    outn   outn   vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+.ends habix_preamp
+"""
+
+SLICE = """\
+.subckt habix_slice vdd vss inp inn bias ck ckb out
+xpre  vdd vss inp inn bias ap an habix_preamp
+xcomp vdd vss ap an ck ckb outp outn habix_comparator
+xlatch vdd vss outp outn q habix_srlatch
+.ends habix_slice
+"""
+
 HEADER = "device,model,w,l,gate_offset_v,trip_tap1_mv,trip_tap4_mv,trip_tap7_mv\n"
 
 
@@ -55,7 +70,7 @@ def test_unknown_model_fails():
 
 
 def test_trial_copy_offsets_one_gate():
-    copy = breakdown.trial_comparator(COMPARATOR, "xm13", 0.005)
+    copy = breakdown.trial_block(COMPARATOR, "habix_comparator", "xm13", 0.005)
     lines = copy.splitlines()
     assert lines[0].startswith(".subckt habix_comparator_trial ")
     assert "xm13 tp trial_gate vdd vdd" in copy
@@ -65,7 +80,34 @@ def test_trial_copy_offsets_one_gate():
 
 def test_trial_copy_of_missing_device_fails():
     with pytest.raises(BreakdownError, match="no device xm99"):
-        breakdown.trial_comparator(COMPARATOR, "xm99", 0.005)
+        breakdown.trial_block(COMPARATOR, "habix_comparator", "xm99", 0.005)
+
+
+def test_trial_copy_of_preamp_offsets_diode_gate_only():
+    copy = breakdown.trial_block(PREAMP, "habix_preamp", "xm4", -0.005)
+    assert copy.startswith(".subckt habix_preamp_trial ")
+    assert "xm4 outn trial_gate vdd vdd" in copy
+    assert "vtrial trial_gate outn dc -0.005" in copy
+
+
+def test_trial_slice_renames_both_blocks():
+    copy = breakdown.trial_slice(SLICE)
+    assert "habix_preamp_trial" in copy and "habix_comparator_trial" in copy
+    assert copy.splitlines()[0].startswith(".subckt habix_slice_trial ")
+
+
+def test_trial_slice_without_preamp_fails():
+    text = SLICE.replace("xpre  vdd vss inp inn bias ap an habix_preamp\n", "")
+    with pytest.raises(BreakdownError, match="0 instances of habix_preamp"):
+        breakdown.trial_slice(text)
+
+
+def test_split_name():
+    assert breakdown.split_name("xpre.xm4") == ("habix_preamp", "xm4")
+    assert breakdown.split_name("xcomp.xm11") == ("habix_comparator", "xm11")
+    for name in ("xm4", "xlatch.xm1", "xpre."):
+        with pytest.raises(BreakdownError, match="is not a device"):
+            breakdown.split_name(name)
 
 
 def test_missing_subckt_fails():
@@ -102,17 +144,17 @@ def test_shares_and_root_sum_square(tmp_path):
     path = write_trials(tmp_path / "trials.csv", [
         "none,,0,0,0,1.0,0.0,-1.0",
         # xm1 sigma 5.456 / sqrt(2.4 x 1) = 3.5219 mV, sensitivity -0.8 at tap 1
-        "xm1,sky130_fd_pr__nfet_01v8_lvt,2.4,1,0.005,-3.0,-5.0,-6.0",
+        "xcomp.xm1,sky130_fd_pr__nfet_01v8_lvt,2.4,1,0.005,-3.0,-5.0,-6.0",
         # xm13 sigma 5.856 / sqrt(0.6) = 7.5600 mV, sensitivity +0.1 at tap 1
-        "xm13,sky130_fd_pr__pfet_01v8,4,0.15,0.005,1.5,0.0,-1.0",
-        "xm1,sky130_fd_pr__nfet_01v8_lvt,2.4,1,-0.005,5.0,5.0,4.0",
+        "xpre.xm13,sky130_fd_pr__pfet_01v8,4,0.15,0.005,1.5,0.0,-1.0",
+        "xcomp.xm1,sky130_fd_pr__nfet_01v8_lvt,2.4,1,-0.005,5.0,5.0,4.0",
     ])
     table = breakdown.shares(breakdown.read_rows(path))
     tap1 = {name: (gain, share) for name, gain, _, share in table[1]}
-    assert tap1["xm1"][0] == pytest.approx(-0.8)
-    assert tap1["xm1"][1] == pytest.approx(0.8 * 3.52190, rel=1e-4)
-    assert tap1["xm13"][1] == pytest.approx(0.1 * 7.55998, rel=1e-4)
-    assert [entry[0] for entry in table[1]] == ["xm1", "xm13"]
+    assert tap1["xcomp.xm1"][0] == pytest.approx(-0.8)
+    assert tap1["xcomp.xm1"][1] == pytest.approx(0.8 * 3.52190, rel=1e-4)
+    assert tap1["xpre.xm13"][1] == pytest.approx(0.1 * 7.55998, rel=1e-4)
+    assert [entry[0] for entry in table[1]] == ["xcomp.xm1", "xpre.xm13"]
     assert breakdown.root_sum_square([3, 4]) == pytest.approx(5)
     lines, figures = breakdown.report(breakdown.read_rows(path), {1: 4.0})
     assert figures["rss_tap1_mv"] == pytest.approx(math.hypot(2.81752, 0.75600), rel=1e-4)

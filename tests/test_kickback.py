@@ -24,11 +24,13 @@ def node_wave(level, kicks):
     return np.array(times), np.array(values)
 
 
-def write_node(path, level, kicks, reference=None, end=None):
+def write_node(path, level, kicks, reference=None, end=None, others=None):
     time, node = node_wave(level, kicks)
     columns = {"time": time, "v(vin)": node}
     if reference is not None:
         columns["v(in_nmos)"] = node_wave(level, reference)[1]
+    for name, (other_level, other_kicks) in (others or {}).items():
+        columns[name] = node_wave(other_level, other_kicks)[1]
     if end is not None:
         keep = time <= end
         columns = {name: values[keep] for name, values in columns.items()}
@@ -123,6 +125,63 @@ def test_ratio_with_quiet_node(tmp_path, capsys):
 def test_ratio_needs_reference(tmp_path, capsys):
     path = write_node(tmp_path / "a.txt", 0.7, {4: 1e-3})
     assert_failed(run(capsys, [path], "--ratio"), "--reference")
+
+
+# ------------------------------------------------------------------------------
+# Preamplifier outputs
+# ------------------------------------------------------------------------------
+
+OUTPUTS = ["--also", "v(xhabix.ap)", "--also", "v(xnmos.an)"]
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["worst_last", "worst_first"])
+def test_output_kick_is_worst_over_files(tmp_path, capsys, swap):
+    first = write_node(tmp_path / "ratio_055.txt", 0.55, {4: 1e-3}, reference={4: 4e-3},
+                       others={"v(xhabix.ap)": (1.1, {3: -6e-3}), "v(xnmos.an)": (1.2, {5: 2e-3})})
+    second = write_node(tmp_path / "ratio_105.txt", 1.05, {4: 1e-3}, reference={4: 4e-3},
+                        others={"v(xhabix.ap)": (1.1, {7: 3e-3}), "v(xnmos.an)": (1.2, {8: -9e-3})})
+    paths = [second, first] if swap else [first, second]
+    status, _, figures = run(capsys, paths, "--ratio", "--reference", "v(in_nmos)", *OUTPUTS)
+    assert status == 0
+    assert figures["ratio"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["kick_xhabix_ap_mv"] == pytest.approx(6.0, abs=1e-6)
+    assert figures["kick_xhabix_ap_ratio_055_mv"] == pytest.approx(6.0, abs=1e-6)
+    assert figures["kick_xhabix_ap_ratio_105_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["kick_xnmos_an_mv"] == pytest.approx(9.0, abs=1e-6)
+    assert figures["kick_xnmos_an_ratio_055_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_output_kick_outside_cycles_ignored(tmp_path, capsys):
+    path = write_node(tmp_path / "a.txt", 0.8, {4: 1e-3}, reference={4: 2e-3},
+                      others={"v(xhabix.ap)": (1.1, {2: 50e-3, 9: 50e-3, 6: 1.5e-3})})
+    figures = run(capsys, [path], "--ratio", "--reference", "v(in_nmos)", "--also", "v(xhabix.ap)")[2]
+    assert figures["kick_xhabix_ap_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_output_kick_without_ratio(tmp_path, capsys):
+    path = write_node(tmp_path / "a.txt", 0.8, {4: 1e-3}, others={"v(xhabix.an)": (1.1, {5: 2.5e-3})})
+    status, _, figures = run(capsys, [path], "--also", "v(xhabix.an)")
+    assert status == 0
+    assert figures == pytest.approx({"kickback_mv": 1.0, "kick_a_mv": 1.0, "kick_xhabix_an_mv": 2.5,
+                                     "kick_xhabix_an_a_mv": 2.5}, abs=1e-6)
+
+
+def test_output_absent(tmp_path, capsys):
+    path = write_node(tmp_path / "a.txt", 0.8, {4: 1e-3}, reference={4: 2e-3})
+    assert_failed(run(capsys, [path], "--ratio", "--reference", "v(in_nmos)", "--also", "v(xhabix.ap)"),
+                  "no column v(xhabix.ap)")
+
+
+def test_output_named_twice(tmp_path, capsys):
+    path = write_node(tmp_path / "a.txt", 0.8, {4: 1e-3}, others={"v(xhabix.ap)": (1.1, {5: 1e-3})})
+    assert_failed(run(capsys, [path], "--also", "v(xhabix.ap)", "--also", "V(xhabix.ap)"), "twice")
+
+
+def test_node_names():
+    assert kickback.node_name("v(xhabix.ap)") == "xhabix_ap"
+    assert kickback.node_name("V(XNMOS.AN)") == "xnmos_an"
+    with pytest.raises(waves.WaveError):
+        kickback.node_name("v(.)")
 
 
 # ------------------------------------------------------------------------------

@@ -35,6 +35,7 @@ def params_file(tmp_path, **changes):
         "noise_taps": [1, 4, 7], "noise_rms_v": [0.0005] * 3,
         "decision_taps": [1, 4, 7], "decision_overdrive_v": [0.001, 0.01],
         "decision_rise_ns": [[1.4, 1.2]] * 3, "decision_fall_ns": [[1.3, 1.1]] * 3,
+        "preamp_taps": [1, 4, 7], "preamp_tau_ns": [0.8, 0.6, 0.5],
     }
     params.update(changes)
     path = tmp_path / "params.json"
@@ -175,6 +176,58 @@ def test_late_decision_holds_the_latch():
 
 
 # ------------------------------------------------------------------------------
+# Preamplifier filter
+# ------------------------------------------------------------------------------
+
+def test_step_after_one_tau_reaches_63_percent():
+    # the decision comes one time constant after the step
+    tau = model.HALF_PERIOD
+    output = model.preamp_filter([0.0, 1.0, 1.0], tau)
+    assert output[0] == 0.0
+    assert output[1] == pytest.approx(1 - math.exp(-1), abs=1e-12)
+    assert output[1] == pytest.approx(0.632, abs=1e-3)
+    # one more whole cycle, three time constants in all
+    assert output[2] == pytest.approx(1 - math.exp(-3), abs=1e-12)
+
+
+def test_falling_step_and_own_tau_a_row():
+    output = model.preamp_filter([[1.0, 0.0], [1.0, 0.0]], [model.HALF_PERIOD, model.HALF_PERIOD / 2])
+    assert output[0, 1] == pytest.approx(math.exp(-1), abs=1e-12)
+    assert output[1, 1] == pytest.approx(math.exp(-2), abs=1e-12)
+
+
+def test_zero_tau_passes_levels():
+    levels = [0.6, 0.9, 0.7]
+    assert model.preamp_filter(levels, 0.0) == pytest.approx(levels)
+
+
+def test_filter_needs_good_tau():
+    with pytest.raises(model.ModelError):
+        model.preamp_filter([0.0, 1.0], -1e-9)
+    with pytest.raises(model.ModelError):
+        model.preamp_filter([[0.0, 1.0]] * 2, [1e-9] * 3)
+
+
+def test_ramp_lag_through_the_filter():
+    # A ramp of s a cycle lags by s a / (1 - b) once settled, where a is
+    # exp(-2.5 ns / tau) and b exp(-5 ns / tau): 1.979 steps at 10 ns, so
+    # every level moves up by two whole steps.
+    tau = 10e-9
+    ramp = 0.55 + RAMP_STEP * np.arange(64)
+    lag = RAMP_STEP * math.exp(-0.25) / (1 - math.exp(-0.5))
+    assert ramp[-1] - model.preamp_filter(ramp, tau)[-1] == pytest.approx(lag, rel=1e-9)
+    quantizer = ideal_quantizer(preamp_taps=[1, 7], preamp_tau=[tau, tau])
+    levels, _ = model.ramp_levels(quantizer, settle=False)
+    plain, _ = model.ramp_levels(ideal_quantizer(), settle=False)
+    assert levels - plain == pytest.approx(np.full(7, 2 * RAMP_STEP), abs=1e-12)
+
+
+def test_tau_between_taps():
+    quantizer = ideal_quantizer(preamp_taps=[1, 4, 7], preamp_tau=[0.3e-9, 0.6e-9, 0.9e-9])
+    assert quantizer.tau() == pytest.approx(np.arange(3, 10) * 0.1e-9)
+
+
+# ------------------------------------------------------------------------------
 # Sine SNDR
 # ------------------------------------------------------------------------------
 
@@ -245,7 +298,10 @@ def test_parameter_file_of_a_list(tmp_path):
     {"noise_rms_v": [0.0005, -0.0001, 0.0005]},
     {"decision_rise_ns": [[1.4, 1.2]] * 2},
     {"source_ohm": None},
-], ids=["short", "text", "negative_segment", "kick_short", "negative_noise", "decision_short", "null"])
+    {"preamp_tau_ns": [0.8, 0.6]},
+    {"preamp_tau_ns": [0.8, -0.6, 0.5]},
+], ids=["short", "text", "negative_segment", "kick_short", "negative_noise", "decision_short", "null",
+        "tau_short", "negative_tau"])
 def test_bad_parameter(tmp_path, changes):
     with pytest.raises(model.ModelError):
         model.from_params(model.load_params(params_file(tmp_path, **changes)))

@@ -37,7 +37,7 @@ def test_trip_points_and_offsets(tmp_path):
     assert params["taps_v"][0] == pytest.approx(0.55 + 0.5 * 1050 / 8100, abs=1e-7)
     taps = model.ladder_taps([1000.0] * 8, 50.0)
     assert params["offsets_v"] == pytest.approx(trips_mv / 1e3 - taps, abs=1e-6)
-    quantizer = model.from_params(params, kick=False, noise=False, decision=False)
+    quantizer = model.from_params(params, kick=False, noise=False, decision=False, preamp=False)
     assert quantizer.thresholds == pytest.approx(trips_mv / 1e3, abs=1e-6)
 
 
@@ -119,6 +119,46 @@ def test_noise_without_a_figure(tmp_path):
     lines = noise_lines({k: {"nmos": (0.2, 0.3)} for k in (1, 4, 7)})[:-1]
     with pytest.raises(waves.WaveError, match="no input_noise_mv"):
         model_bench.read_noise(write(tmp_path / "noise.log", lines))
+
+
+# ------------------------------------------------------------------------------
+# Preamplifier time constant
+# ------------------------------------------------------------------------------
+
+def preamp_lines(tau=(0.9, 0.7, 0.6), gain=(4.0, 4.5, 5.0), drift=(2.0, -3.0, 1.0)):
+    lines = []
+    for index, k in enumerate((1, 4, 7)):
+        lines += [f"tau_tap{k}_ns = {tau[index]}", f"gain_tap{k} = {gain[index]}",
+                  f"drift_tap{k}_uv = {drift[index]}"]
+    return lines
+
+
+def test_preamp_time_constants(tmp_path):
+    taus = model_bench.read_preamp(write(tmp_path / "preamp.log", preamp_lines()))
+    assert taus == pytest.approx([0.9, 0.7, 0.6])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"tau": (0.9, -1, 0.6)}, "tap 4 never reached 63 %"),
+    ({"gain": (4.0, 4.5, -5.0)}, "tap 7 has a gain"),
+    ({"drift": (100.0, 0.0, 0.0)}, "tap 1 had not settled"),
+    ({"drift": (0.0, 0.0, -120.0)}, "tap 7 had not settled"),
+], ids=["no_crossing", "negative_gain", "drift_up", "drift_down"])
+def test_preamp_run_rejected(tmp_path, change, message):
+    # 1 % of a 2 mV step at a gain of 4 to 5 is 80 to 100 uV
+    with pytest.raises(waves.WaveError, match=message):
+        model_bench.read_preamp(write(tmp_path / "preamp.log", preamp_lines(**change)))
+
+
+def test_preamp_log_missing_a_tap(tmp_path):
+    with pytest.raises(waves.WaveError, match="tau_tap7_ns"):
+        model_bench.read_preamp(write(tmp_path / "preamp.log", preamp_lines()[:-3]))
+
+
+def test_trip_lag_of_a_step():
+    # a step read half a cycle after it, through 2.5 ns: exp(-1) of a step is missing
+    assert model_bench.trip_lag([2.5]) == pytest.approx([model_bench.RAMP_STEP * 0.36788], rel=1e-4)
+    assert model_bench.trip_lag([0.5, 1.0])[0] < model_bench.trip_lag([0.5, 1.0])[1]
 
 
 # ------------------------------------------------------------------------------
@@ -211,11 +251,11 @@ def test_ramp_deck_holds_the_whole_circuit():
     assert any(line.endswith("/bench/ramp_vin.inc") for line in lines)
 
 
-@pytest.mark.parametrize("name", ["trips", "kick", "decision"])
+@pytest.mark.parametrize("name", ["trips", "kick", "decision", "preamp"])
 def test_decks_are_filled(name):
     setting = Setting()
     text = {"trips": model_bench.trips_deck, "kick": model_bench.kick_deck,
-            "decision": model_bench.decision_deck}[name](setting)
+            "decision": model_bench.decision_deck, "preamp": model_bench.preamp_deck}[name](setting)
     assert "{{" not in text
     assert ".include /run/header.spice" in text
 

@@ -52,17 +52,56 @@ def test_remove_with_continuation():
     assert lines[1].startswith("xm29")
 
 
+def test_wire_loads_before_ends():
+    lines = variant.edit(NETLIST, loads={"fp": 1.25, "jn": 0.5}).splitlines()
+    ends = lines.index(".ends habix_comparator")
+    assert lines[ends - 2].split() == ["cwire_fp", "fp", "vss", "1.25f"]
+    assert lines[ends - 1].split() == ["cwire_jn", "jn", "vss", "0.5f"]
+    assert lines[:ends - 2] == NETLIST.splitlines()[:ends - 2]
+
+
+def test_wire_load_on_a_port():
+    lines = variant.edit(NETLIST, loads={"ck": 8.0}).splitlines()
+    assert "cwire_ck" in lines[-2]
+
+
+def test_capacitor_removed_from_another_cell():
+    text = ".subckt habix_bias vdd vss bias\nxm1 bias bias vss vss nfet w=4 l=2\nxc1 bias vss cap w=20 l=20\n.ends\n"
+    lines = variant.edit(text, remove=["xc1"], cell="habix_bias").splitlines()
+    assert lines == text.splitlines()[:2] + [".ends"]
+    with pytest.raises(variant.VariantError, match="no subcircuit habix_bias"):
+        variant.edit(NETLIST, remove=["xc1"], cell="habix_bias")
+
+
 # ------------------------------------------------------------------------------
 # The comparator as it stands
 # ------------------------------------------------------------------------------
 
 def comparator():
-    return (variant.ROOT / variant.NETLIST).read_text()
+    return (variant.ROOT / variant.netlist("habix_comparator")).read_text()
+
+
+def drawn_widths(text):
+    widths = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() in PATHS:
+            widths[words[0].lower()] = float(next(word for word in words if word.startswith("w="))[2:])
+    return widths
 
 
 def test_drawn_width_gives_product_back():
+    # Only the junction figures may change, by their rounding
     text = comparator()
-    assert variant.edit(text, widths={name: 0.5 for name in PATHS}) == text
+    widths = drawn_widths(text)
+    assert sorted(widths) == PATHS
+    edited = variant.edit(text, widths=widths).splitlines()
+    for before, after in zip(text.splitlines(), edited):
+        if before.split()[:1] and before.split()[0].lower() in PATHS:
+            assert before.split()[:7] == after.split()[:7]
+        else:
+            assert before == after
+    assert len(edited) == len(text.splitlines())
 
 
 def test_paths_removed_from_comparator():
@@ -102,6 +141,17 @@ def test_copy_outside_build(tmp_path):
     with pytest.raises(variant.VariantError, match="under build/"):
         variant.make_copy(tmp_path / "copy", widths={name: 1.0 for name in PATHS})
     assert not (tmp_path / "copy").exists()
+
+
+def test_load_on_a_missing_net():
+    with pytest.raises(variant.VariantError, match="net tq not found"):
+        variant.edit(NETLIST, loads={"fp": 1.0, "tq": 1.0})
+
+
+@pytest.mark.parametrize("farads", [0.0, -1.0, float("nan")])
+def test_load_not_positive(farads):
+    with pytest.raises(variant.VariantError, match="no positive load"):
+        variant.edit(NETLIST, loads={"fp": farads})
 
 
 def test_width_without_instances(capsys):

@@ -20,26 +20,27 @@ xladder refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 habix_ladder
 vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
 rclk   clk_s  clk    50
 xclk   vdd 0 clk ck ckb habix_clkgen
+xbias  vdd 0 bias habix_bias
 
-* The four slices that this testbench leaves out, as drawn: 17.5 fF of gate
-* load on each clock and the extracted slice's wiring, 20.6 fF on CK and 22.9 fF
-* on CKB. The value holds for schematic and extracted runs alike.
-cck    ck     0      152f
-cckb   ckb    0      161f
+* The four slices that this testbench leaves out, 6.4 fF of gate load on CK
+* and 7.1 fF on CKB a slice, the wire estimate of habix_top for all seven
+* (4 fF a clock a slice) and, on CK, the encoder branch (14 fF).
+cck    ck     0      68f
+cckb   ckb    0      56f
 
 * ------------------------------------------------------------------------------
 * Slices
 * ------------------------------------------------------------------------------
-* Each input starts 2 mV past the level under test, on the side of the answer
-* that is wanted, steps to 2 mV on the other side for the history decision, and
-* then to the level under test. Steps land on CLK falling edges and reach the
+* Each input starts 2 mV past its trip point, on the side of the answer that
+* is wanted, steps to 2 mV on the other side for the history decision, and then
+* to the level under test. Steps land on CLK falling edges and reach the
 * slice through 250 ohm into 1 pF, which settles within the half cycle to 10 uV.
 vh1    h1     0      dc 0.6125
 vp1    p1     h1     pulse(0 0 3.475n 50p 50p 20n 40n)
 vs1    s1     p1     pulse(0 0 8.475n 50p 50p 20n 40n)
 rs1    s1     in1    250
 cin1   in1    0      1p
-xs1    vdd 0 in1 tap1 ck ckb out1 habix_slice
+xs1    vdd 0 in1 tap1 bias ck ckb out1 habix_slice
 cout1  out1   0      16f
 
 vh4    h4     0      dc 0.8
@@ -47,7 +48,7 @@ vp4    p4     h4     pulse(0 0 3.475n 50p 50p 20n 40n)
 vs4    s4     p4     pulse(0 0 8.475n 50p 50p 20n 40n)
 rs4    s4     in4    250
 cin4   in4    0      1p
-xs4    vdd 0 in4 tap4 ck ckb out4 habix_slice
+xs4    vdd 0 in4 tap4 bias ck ckb out4 habix_slice
 cout4  out4   0      16f
 
 vh7    h7     0      dc 0.9875
@@ -55,7 +56,7 @@ vp7    p7     h7     pulse(0 0 3.475n 50p 50p 20n 40n)
 vs7    s7     p7     pulse(0 0 8.475n 50p 50p 20n 40n)
 rs7    s7     in7    250
 cin7   in7    0      1p
-xs7    vdd 0 in7 tap7 ck ckb out7 habix_slice
+xs7    vdd 0 in7 tap7 bias ck ckb out7 habix_slice
 cout7  out7   0      16f
 
 * ------------------------------------------------------------------------------
@@ -64,7 +65,10 @@ cout7  out7   0      16f
 * Trip points are found as in the decision testbench. Each timed trial then puts
 * the history decision 2 mV past the other polarity's trip point, which makes
 * it the opposite answer even where the last decision moves the trip by more
-* than 2 mV, and the last one the overdrive past this polarity's trip. An
+* than 2 mV, and the last one the overdrive past this polarity's trip. The
+* first level stays 2 mV from the trip point whatever the overdrive, because a
+* larger step leaves the preamplifier short of the history level at the next
+* edge, and the history decision then goes the wrong way. An
 * output that did not flip is not timed, so that no measure fails, and prints
 * a delay of -1. Each trial runs to 16 ns, past the CK falling edge, so a
 * decision that the SR latch takes late in the half cycle is still seen.
@@ -142,11 +146,12 @@ foreach sign 1 -1
       if sense > 0
         let final = rise{$k} + past
         let history = fall{$k} - 0.002
+        let level = rise{$k} + 0.002
       else
         let final = fall{$k} - past
         let history = rise{$k} + 0.002
+        let level = fall{$k} - 0.002
       end
-      let level = final + sense * 0.002
       let back = history - level
       let jump = final - history
       alter vh{$k} dc = $&level

@@ -9,6 +9,7 @@ import shlex
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import figures
 import variant
@@ -25,14 +26,14 @@ EDGES = ["rise", "fall"]
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(project, corner, name):
-    """Decision bench on one project folder at one corner, in its build/NAME."""
-    command = ["signoff", "sim", CONFIG, "decision", "--corner", corner, "--out", f"build/{name}"]
+def simulate(project, corner, out):
+    """Decision bench on one project folder at one corner, into the folder out."""
+    command = ["signoff", "sim", CONFIG, "decision", "--corner", corner, "--out", str(out)]
     print(f"== (cd {os.path.relpath(project, ROOT)} && {shlex.join(command)})", flush=True)
 
     # a decision that does not flip ends the run non-zero; the table shows it
     subprocess.run(command, cwd=project, stdout=subprocess.DEVNULL)
-    return str(project / "build" / name)
+    return str(out)
 
 
 def simulate_all(jobs, runs):
@@ -131,15 +132,15 @@ def write(path, text):
 # ------------------------------------------------------------------------------
 
 def compare(args):
-    base = FOLDER / "compare"
+    base = args.folder / "compare"
     copy = base / "no_paths"
     variant.make_copy(copy, remove=PATHS)
 
     columns, runs = [], []
     for corner in args.corners:
         columns += [f"{corner} with", f"{corner} without"]
-        runs += [(ROOT, corner, f"injection/compare/product_{corner}"),
-                 (copy, corner, f"no_paths_{corner}")]
+        runs += [(ROOT, corner, base / f"product_{corner}"),
+                 (copy, corner, copy / "build" / f"no_paths_{corner}")]
     folders = simulate_all(args.jobs, runs)
 
     results = [figures.Run(folder) for folder in folders]
@@ -147,12 +148,12 @@ def compare(args):
 
 
 def sweep(args):
-    base = FOLDER / "sweep"
+    base = args.folder / "sweep"
     runs = []
     for width in args.widths:
         copy = base / width_name(width)
         variant.make_copy(copy, widths={name: width for name in PATHS})
-        runs.append((copy, args.corner, args.corner))
+        runs.append((copy, args.corner, copy / "build" / args.corner))
     folders = simulate_all(args.jobs, runs)
 
     results = [(width, figures.Run(folder)) for width, folder in zip(args.widths, folders)]
@@ -165,7 +166,7 @@ def sweep(args):
     runs = []
     for corner in args.others:
         columns += [f"{corner} W={best:g}", f"{corner} product"]
-        runs += [(copy, corner, corner), (ROOT, corner, f"injection/sweep/product_{corner}")]
+        runs += [(copy, corner, copy / "build" / corner), (ROOT, corner, base / f"product_{corner}")]
     folders = [folders[args.widths.index(best)]] + simulate_all(args.jobs, runs)
 
     results = [figures.Run(folder) for folder in folders]
@@ -183,6 +184,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, choices=[1, 2], default=1,
                         help="simulations at once")
+    parser.add_argument("--folder", type=Path, default=FOLDER,
+                        help="folder under build/ for the copies and runs")
     commands = parser.add_subparsers(dest="command", required=True)
 
     parser_compare = commands.add_parser("compare")
@@ -199,7 +202,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.command == "sweep" and len(set(args.widths)) < len(args.widths):
         parser.error("a width is given twice")
-    FOLDER.mkdir(parents=True, exist_ok=True)
+    args.folder = args.folder.resolve()
+    if ROOT / "build" not in args.folder.parents:
+        parser.error(f"{args.folder} is not a folder under build/")
+    args.folder.mkdir(parents=True, exist_ok=True)
     try:
         args.run(args)
     except (ValueError, OSError) as error:

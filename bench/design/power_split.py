@@ -93,15 +93,21 @@ def check(split_log, power_log):
         sys.exit("error: a log holds no power_mw")
     blocks = {name[6:-3]: value for name, value in split.items() if name.endswith("_uw")}
     slices = sum(value for name, value in blocks.items() if name.startswith("vdd_slice"))
-    rows = [("clock driver", blocks.pop("vdd_clk")),
-            ("seven slices", slices),
-            ("encoder and CODE loads", blocks.pop("vdd_enc")),
-            ("ladder, REFP and REFN", blocks.pop("refp") + blocks.pop("refn"))]
+    # each slice holds its own preamplifier, so the bias block is its reference alone
+    named = [("clock driver", "vdd_clk"), ("bias block", "vdd_bias"), ("encoder and CODE loads", "vdd_enc")]
+    missing = [supply for _, supply in named if supply not in blocks]
+    if missing:
+        sys.exit(f"error: the split log has no power of {', '.join(missing)}")
+    rows = [(label, blocks.pop(supply)) for label, supply in named[:2]]
+    rows += [("seven slices", slices),
+             (named[2][0], blocks.pop(named[2][1])),
+             ("ladder, REFP and REFN", blocks.pop("refp") + blocks.pop("refn"))]
+    summed = len(rows)
     for name in [name for name in blocks if name.startswith("vdd_slice")]:
         rows.append((f"  {name[4:]}", blocks.pop(name)))
     if blocks:
         sys.exit(f"error: supplies left out of the split: {', '.join(blocks)}")
-    total = sum(value for name, value in rows[:4])
+    total = sum(value for name, value in rows[:summed])
     for name, value in rows:
         print(f"{name:24s} {value:9.1f} uW {100 * value / total:6.1f} %")
     print(f"{'sum':24s} {total:9.1f} uW")

@@ -25,6 +25,7 @@ xps    dps gp  vdd vdd sky130_fd_pr__pfet_01v8     w=2.4 l=0.15 ad=0.696 as=0.69
 * ------------------------------------------------------------------------------
 * BSIM threshold at the operating point, then the gate voltage at 100 nA x W/L.
 .control
+set num_threads=1
 op
 let vth_nlvt_l1 = @m.xn.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vth_nlvt_l015 = @m.xns.msky130_fd_pr__nfet_01v8_lvt[vth]

@@ -37,6 +37,7 @@ ctap7  tap7_s 0      4f
 vclk   clk_s  0      pulse(0 {vdd} 0.975n 50p 50p 2.45n 5n)
 rclk   clk_s  clk    50
 xclk   vdd 0 clk ck ckb habix_clkgen
+xbias  vdd 0 bias habix_bias
 
 rck1   ck     ck_1   3
 cck1   ck_1   0      4f
@@ -83,49 +84,49 @@ vh1    h1     0      dc 0.6125
 vs1    s1     h1     pulse(0 {{STEP}} 3.475n 50p 50p 20n 40n)
 {{KICK1}}
 rs1    k1     in1    1
-xs1    vdd 0 in1 tap1_s ck_1 ckb_1 out1 habix_slice
+xs1    vdd 0 in1 tap1_s bias ck_1 ckb_1 out1 habix_slice
 cout1  out1   0      16f
 
 vh2    h2     0      dc 0.6750
 vs2    s2     h2     pulse(0 {{STEP}} 3.475n 50p 50p 20n 40n)
 {{KICK2}}
 rs2    k2     in2    1
-xs2    vdd 0 in2 tap2_s ck_2 ckb_2 out2 habix_slice
+xs2    vdd 0 in2 tap2_s bias ck_2 ckb_2 out2 habix_slice
 cout2  out2   0      16f
 
 vh3    h3     0      dc 0.7375
 vs3    s3     h3     pulse(0 {{STEP}} 3.475n 50p 50p 20n 40n)
 {{KICK3}}
 rs3    k3     in3    1
-xs3    vdd 0 in3 tap3_s ck_3 ckb_3 out3 habix_slice
+xs3    vdd 0 in3 tap3_s bias ck_3 ckb_3 out3 habix_slice
 cout3  out3   0      16f
 
 vh4    h4     0      dc 0.8000
 vs4    s4     h4     pulse(0 {{STEP}} 3.475n 50p 50p 20n 40n)
 {{KICK4}}
 rs4    k4     in4    1
-xs4    vdd 0 in4 tap4_s ck_4 ckb_4 out4 habix_slice
+xs4    vdd 0 in4 tap4_s bias ck_4 ckb_4 out4 habix_slice
 cout4  out4   0      16f
 
 vh5    h5     0      dc 0.8625
 vs5    s5     h5     pulse(0 {{STEP}} 3.475n 50p 50p 20n 40n)
 {{KICK5}}
 rs5    k5     in5    1
-xs5    vdd 0 in5 tap5_s ck_5 ckb_5 out5 habix_slice
+xs5    vdd 0 in5 tap5_s bias ck_5 ckb_5 out5 habix_slice
 cout5  out5   0      16f
 
 vh6    h6     0      dc 0.9250
 vs6    s6     h6     pulse(0 {{STEP}} 3.475n 50p 50p 20n 40n)
 {{KICK6}}
 rs6    k6     in6    1
-xs6    vdd 0 in6 tap6_s ck_6 ckb_6 out6 habix_slice
+xs6    vdd 0 in6 tap6_s bias ck_6 ckb_6 out6 habix_slice
 cout6  out6   0      16f
 
 vh7    h7     0      dc 0.9875
 vs7    s7     h7     pulse(0 {{STEP}} 3.475n 50p 50p 20n 40n)
 {{KICK7}}
 rs7    k7     in7    1
-xs7    vdd 0 in7 tap7_s ck_7 ckb_7 out7 habix_slice
+xs7    vdd 0 in7 tap7_s bias ck_7 ckb_7 out7 habix_slice
 cout7  out7   0      16f
 
 * ------------------------------------------------------------------------------

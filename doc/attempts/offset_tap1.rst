@@ -92,3 +92,45 @@ power record and -0.05 mV on that of P6, which differ only in the quad's
 drawing and in the order of channel a's tracks. The row judges the 30 fixed-seed samples as they fall. It stays in
 signoff/pending with O8's 7.39 mV, the final design; O5 met it but missed the
 transitions row.
+
+3. Revision 3
+=============
+
+In revision 3 the comparator sits behind the static preamplifier, and at tt
+its nMOS path decides at every tap (Habix comparator offset, Section 5.3). The
+slice's offset is then shared between the preamplifier's devices and the
+comparator's nMOS pair, divided by the preamplifier's gain. The table gives
+the tap 1 figure of each design, as the 30-sample sigma at -40 / 27 / 85 C
+from ``signoff sim signoff/habix.toml offset --corner tt --samples 30 -j 2``
+on the schematic, with the preamplifier as it stood during these runs
+(nfet_01v8_lvt pair 8/1 um, pfet_01v8_lvt diodes 2.4/0.8 um and cross-coupled
+pair 0.6/0.8 um).
+
+====  ==========================================  ====================  ==========================================
+No.   Change                                      Tap 1 (mV)            Cost to other rows
+====  ==========================================  ====================  ==========================================
+R1    Comparator shrunk (nMOS pair 1.2/0.5 um),   8.11 / 8.03 / 8.29    tap 4 5.78 / 5.81 / 6.10 mV; tap 7 4.84 /
+      pMOS pair pfet_01v8_lvt 10/0.5 um for the                         5.24 / 5.85 mV; 329 fJ a decision at tt
+      kick at tt (final)
+A1    R1 with the nMOS pair at 2/0.5 um and the   7.37 at 27 C only     tap 4 5.54 mV and tap 7 4.87 mV at 27 C;
+      pMOS pair at 16/0.5 um                                            329 to 400 fJ a decision at tt, which the
+                                                                        power row cannot pay; kick residue 23%
+                                                                        of the nMOS pair's charge against 9%
+====  ==========================================  ====================  ==========================================
+
+R1 is from build/helper_b/off3. A1 was run on a scratch copy
+(build/helper_b/a1) at 27 C alone, with the clock driver already scaled.
+
+The breakdown of R1 gives an rss of 5.80 mV at tap 1 and 5.70 and 5.62 mV at
+taps 4 and 7, against 30-sample figures of 8.03, 5.81 and 5.24 mV at 27 C
+(Habix comparator offset, Section 5.3). Only tap 1 is far above its rss. The
+three slices of the offset bench draw their own mismatch, so a scratch run
+swapped the levels of slices 1 and 4 (build/helper_b/offswap). Slice 1 at the
+tap 4 level then gave 7.94 mV and slice 4 at the tap 1 level 6.01 mV. The
+excess follows slice 1's 30 draws, not the tap 1 operating point.
+
+Of the rss at tap 1, 4.94 mV is the preamplifier's (its diode loads xm4 and xm5
+alone 3.69 mV) and 3.05 mV the comparator's. A1 shows that the comparator can
+still buy about 0.7 mV at tap 1, but only with more channel charge and about
+70 fJ more a decision. The remaining means lie in habix_preamp, whose diode
+loads hold about 40 percent of the variance at every tap.

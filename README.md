@@ -10,10 +10,11 @@ The comparator slice is drawn and extracted, and the whole circuit converts with
  REFP ─50Ω─┬──R──┬──R──┬─ ··· ─┬──R──┬── REFN ─50Ω─      habix_ladder: 8 x res_high_po_2p85,
            │   TAP7  TAP6      TAP1  │                    2.4 pF cap_mim_m3_1 from each tap to VSS
  VIN ─1kΩ─┬┴─────┼─────┼── ··· ─┼────┘
-        1pF  [slice 7][slice 6] [slice 1]                habix_slice: habix_comparator + habix_srlatch
-              │ THERM6 │ THERM5  │ THERM0
+        1pF  [slice 7][slice 6] [slice 1]                habix_slice: habix_preamp + habix_comparator
+              │ THERM6 │ THERM5  │ THERM0                             + habix_srlatch
               └────────┴── ··· ──┴──► habix_encoder ──► CODE[2:0]   (ones count, 3 flip-flops)
  CLK ──► habix_clkgen ──► CK, CKB to the slices, CK to the encoder
+ habix_bias ──► BIAS to the seven preamplifier tails
 ```
 
 ## 2. Results
