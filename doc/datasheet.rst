@@ -100,17 +100,16 @@ Load on each THERM and CODE bit       10 fF
 =============================
 
 The macro is judged by ``signoff run signoff/habix.toml``, which ``make test``
-calls. The table gives every locked row with its limit and its figures at the
-three corners. Extracted figures simulate the drawn slice with its extracted
-capacitance beside the schematics of the ladder, the clock driver and the
-encoder, and come from ``make test`` on a clean clone of this commit. Schematic
-figures come from scratch runs of ``signoff sim signoff/habix.toml BENCH
---corner CORNER --schematic`` on the same circuit, whose devices and
-connections are unchanged since commit 7e1b4b9. The scratch runs are not kept. The offset rows are 30 fixed-seed mismatch
-samples at tt at each of -40, 27 and 85 C, given in that order. Model figures
-come from the model benches of the same run, whose parameters are simulated on
-the extracted slice at the same corner. The logic rows run once, in Icarus and
-in the stock OpenROAD flow.
+calls. The table gives every locked row and the project's own rows with the
+limit and the figures at the three corners. Every figure comes from CI's run
+on a clean clone of commit 61f3723, whose netlists and benches this document's
+commit keeps. Schematic figures simulate every analog block as transistors
+with estimated wire loads between the blocks. The revision 3 slice is not
+drawn yet, so no figure is extracted. The offset rows are 30 fixed-seed
+mismatch samples at tt at each of -40, 27 and 85 C, given in that order. Model
+figures come from the model benches of the same run, whose parameters are
+simulated on the schematic at the same corner. The logic rows run once, in
+Icarus and in the stock OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -125,13 +124,6 @@ in the stock OpenROAD flow.
      - Status
    * - function_tt, function: ramp samples with a wrong, falling or missing code
      - 0
-     - extracted
-     - 0
-     - 0
-     - 0
-     - met
-   * -
-     -
      - schematic
      - 0
      - 0
@@ -139,120 +131,64 @@ in the stock OpenROAD flow.
      - met
    * - transitions: worst transition error, 128-step ramp
      - 0.3 LSB
-     - extracted
-     - 0.1875
-     - 0.1875
-     - 0.125
-     - met
-   * -
-     -
      - schematic
-     - 0.375
-     - 0.4375
-     - 0.125
-     - missed
+     - 0.0625
+     - 0.0625
+     - 0.0625
+     - met
    * - kickback: peak on VIN, seven slices firing (mV)
      - 5 mV
-     - extracted
-     - 41.7
-     - 33.4
-     - 62.4
-     - missed
-   * -
-     -
      - schematic
-     - 37.3
-     - 45.1
-     - 49.3
-     - missed
+     - 2.39
+     - 3.15
+     - 3.10
+     - met
    * - power from VDD, REFP and REFN at 200 MS/s (mW)
      - 1 mW
-     - extracted
-     - 2.336
-     -
-     -
-     - missed
-   * -
-     -
      - schematic
-     - 1.197
+     - 0.822
      -
      -
-     - missed
+     - met
    * - decision_time at 1 mV overdrive, CK to slice output (ns)
      - 2.0 ns
-     - extracted
-     - 1.472
-     - no decision
-     - 0.997
-     - missed
-   * -
-     -
      - schematic
-     - 0.641
-     - 1.195
-     - 0.458
+     - 0.578
+     - 1.000
+     - 0.406
      - met
    * - noise, input-referred, estimate from .noise (mV rms)
      - 1 mV
      - schematic
-     - 0.87
-     - 0.67
-     - 0.47
+     - 0.524
+     - 0.434
+     - 0.581
      - met
    * - offset_tap1 sigma at -40 / 27 / 85 C (mV)
      - 7 mV
-     - extracted
-     - 6.69 / 7.005 / 7.39
-     -
-     -
-     - missed
-   * -
-     -
      - schematic
-     - 7.04 / 6.98 / 7.18
+     - 5.83 / 5.93 / 6.09
      -
      -
-     - missed
+     - met
    * - offset_tap4 sigma at -40 / 27 / 85 C (mV)
      - 7 mV
-     - extracted
-     - 5.27 / 5.50 / 5.90
+     - schematic
+     - 4.03 / 4.39 / 4.63
      -
      -
      - met
-   * -
-     -
-     - schematic
-     - 6.53 / 6.81 / 7.01
-     -
-     -
-     - missed
    * - offset_tap7 sigma at -40 / 27 / 85 C (mV)
      - 7 mV
-     - extracted
-     - 6.24 / 5.52 / 3.38
-     -
-     -
-     - met
-   * -
-     -
      - schematic
-     - 5.64 / 5.51 / 4.93
+     - 3.62 / 4.02 / 4.25
      -
      -
      - met
    * - kickback_ratio, stretch: nMOS-only slice over Habix slice
      - at least 4
-     - extracted
-     - 0.43
-     -
-     -
-     - missed
-   * -
-     -
      - schematic
-     - 0.61
+     - 3.30
      -
      -
      - missed
@@ -266,16 +202,44 @@ in the stock OpenROAD flow.
    * - model_levels (project row): model from the ladder and slice runs alone, against the ideal levels
      - 0.3 LSB
      - model
-     - 0.125
+     - 0.0625
      -
      -
      - met
    * - sndr, stretch: sine SNDR, 10 mismatch samples (dB)
      - at least 18 dB
      - model
-     - 18.97 to 19.77
+     - 19.00 to 19.57
      -
      -
+     - met
+   * - preamp_tau_tt, preamp_tau_ss_cold (project rows): preamplifier time constant, worst tap (ns)
+     - 1.0 ns, 1.5 ns
+     - schematic
+     - 0.692
+     - 0.755
+     -
+     - met
+   * - preamp_gain (project row): least tap
+     - at least 3.0
+     - schematic
+     - 3.57
+     - 3.12
+     - 3.81
+     - met
+   * - preamp_headroom (project row): tail node above its vdsat, least tap (mV)
+     - at least 0 mV
+     - schematic
+     - 28.3
+     - 3.9
+     - 46.1
+     - met
+   * - preamp_hysteresis (project row): worst tap (mV)
+     - 0.1 mV
+     - schematic
+     - 1.2e-10
+     - 6.6e-14
+     - 6.6e-14
      - met
    * - encoder_bench: failing vectors of 2150 checks
      - 0
@@ -313,33 +277,76 @@ in the stock OpenROAD flow.
      -
      - met
 
-The noise row measures the comparator's own schematic by design, so it has one
-view. A 30-sample sigma has a spread of its own of about 13 percent, and a
-sample does not keep its mismatch from one drawing to the next, so
-offset_tap1's 7.005 and 7.39 mV lie within that spread of 7 mV
-(doc/attempts/offset_tap1.rst). The slice's own configuration,
-``signoff run signoff/habix_slice.toml``, passes DRC, LVS and extraction of the
-drawn slice and catches its planted finger fault by LVS. Its decision time row
-is open, and Section 7 gives the reason.
+The noise row is a .noise estimate: the static preamplifier by .noise at its
+operating point, integrated over its output pole's noise bandwidth, plus the
+comparator's own estimate at its integration operating point divided by the
+preamplifier's gain. A 30-sample sigma has a spread of its own of about
+13 percent. The slice's own configuration, ``signoff run
+signoff/habix_slice.toml``, lists the slice alone and includes the schematics
+of the ladder, the clock driver and the bias block in its decision testbench.
+Its schematic item meets the decision time row, and the drawn slice's row is
+open until the slice is drawn (Section 7).
+
+4.1 Preamplifier and bias block
+-------------------------------
+
+The table gives the preamplifier bench's figures, each the worst or least of
+taps 1, 4 and 7, from the same CI run. Habix preamplifier and bias block, the
+design note, gives the figures by tap.
+
+============================================  ==========  ==========  ==========
+Figure                                        ss_cold     tt          ff_hot
+============================================  ==========  ==========  ==========
+Gain                                          3.12        3.57        3.81
+Time constant into the comparator             0.76 ns     0.69 ns     0.63 ns
+Tail current, tap 1 to tap 7                  7.3-9.8 uA  11.3-13.3   15.5-17.6
+                                                          uA          uA
+Output common mode, tap 1                     0.689 V     0.945 V     1.187 V
+Tail headroom above vdsat, tap 1              3.9 mV      28.3 mV     46.1 mV
+Bias branch current                           3.47 uA     4.61 uA     5.99 uA
+Seven preamplifiers and the bias block        105 uW      165 uW      242 uW
+Input capacitance of one preamplifier         34.6 fF     31.9 fF     31.4 fF
+============================================  ==========  ==========  ==========
+
+The input capacitance is that of tap 1, the largest. Seven preamplifiers load
+VIN with less than 7 x 34.6 fF, so under the 250 fF that keeps the DAC node's
+time constant within 1.25 ns.
+
+4.2 Power split
+---------------
+
+The table splits the power at tt by supply (``make power-split``, scratch runs
+build/power and build/power_split on the same netlist, 0.822 mW in all).
+
+==========================  ==========
+Block                       Power
+==========================  ==========
+Clock driver                169.2 uW
+Bias block                  8.3 uW
+Seven slices                538.9 uW
+Encoder and CODE loads      74.8 uW
+Ladder, REFP and REFN       30.4 uW
+==========================  ==========
 
 5. Typical curves
 =================
 
 The curves below are drawn by doc/plots/curves.py from the run folders that
-``make curves`` writes. Every run holds the extracted slice with the
-schematics of the clock driver and the ladder. The kick and decision sweeps run
-at tt, ss_cold and ff_hot, and the model bench at tt.
+``make curves`` writes, on the netlist of commit 61f3723. Every run holds the
+schematic of every block. The kick and decision sweeps run at tt, ss_cold and
+ff_hot, and the model bench at tt.
 
 5.1 Transfer curve and code density
 -----------------------------------
 
 The behavioural model in habix/model.py takes each comparator's trip point as
 its ladder tap plus its offset, its noise and the kick that the whole circuit
-puts on VIN at its level, and holds a slice's last answer when its decision
-would end after the half cycle. The model bench makes every block run at tt on
-the extracted slice and compares the model with a whole-circuit ramp on
-transistors in the same run. The run is ``signoff sim signoff/habix.toml model
---corner tt``, in build/curves/model.
+puts on VIN at its level, passes VIN through each slice's preamplifier pole,
+and holds a slice's last answer when its decision would end after the half
+cycle. The model bench makes every block run at tt on the schematic and
+compares the model with a whole-circuit ramp on transistors in the same run.
+The run is ``signoff sim signoff/habix.toml model --corner tt``, in
+build/curves/model.
 
 .. image:: transfer.png
 
@@ -348,9 +355,10 @@ transistors in the same run. The run is ``signoff sim signoff/habix.toml model
 The table gives the model's parameters from that run and its seven transition
 levels beside the transistors'. Offset is the slice's trip point with a clean
 input less its tap, and kick is the shift of the trip point when the slice sees
-the whole circuit's VIN waveform at its level. Noise is 0.33 mV rms at taps 1
-and 4 and 0.87 mV rms at tap 7. Both ramps have 128 steps of 3.9 mV, so every
-level and every gap is a whole number of steps.
+the whole circuit's VIN waveform at its level. Noise is 0.52, 0.50 and 0.50 mV
+rms at taps 1, 4 and 7, and the preamplifier's time constant from the model
+bench's own step run is 0.84, 0.78 and 0.76 ns. Both ramps have 128 steps of
+3.9 mV, so every level and every gap is a whole number of steps.
 
 .. list-table::
    :header-rows: 1
@@ -364,57 +372,57 @@ level and every gap is a whole number of steps.
      - Gap (LSB)
    * - 1
      - 614.8
-     - 3.27
-     - 12.97
-     - 604.69
-     - 604.69
+     - -0.053
+     - 0.469
+     - 616.41
+     - 616.41
      - 0
    * - 2
      - 676.5
-     - 3.03
-     - 11.02
-     - 667.19
-     - 667.19
-     - 0
+     - -0.050
+     - 0.313
+     - 675.00
+     - 678.91
+     - 0.06256
    * - 3
      - 738.3
-     - 3.09
-     - 8.52
-     - 733.59
-     - 733.59
+     - -0.047
+     - 0.156
+     - 737.50
+     - 737.50
      - 0
    * - 4
      - 800.0
-     - 3.01
-     - 4.92
+     - -0.044
+     - 0.078
      - 800.00
-     - 796.09
-     - 0.0625
+     - 800.00
+     - 0
    * - 5
      - 861.7
-     - 2.76
-     - 0.55
+     - -0.048
+     - 0.000
      - 862.50
      - 862.50
      - 0
    * - 6
      - 923.5
-     - 1.27
-     - -5.55
-     - 932.81
-     - 928.91
-     - 0.0625
+     - -0.052
+     - 0.000
+     - 925.00
+     - 925.00
+     - 0
    * - 7
      - 985.2
-     - 0.32
-     - -11.41
-     - 995.31
-     - 999.22
-     - 0.0625
+     - -0.058
+     - 0.078
+     - 983.59
+     - 987.50
+     - 0.06256
 
 Each of the ten mismatch samples of model_sndr simulates the seven trip points
 under that sample's mismatch, with its own kick and decision runs, and the
-samples give 18.97 to 19.77 dB of sine SNDR. An ideal 3-bit quantizer gives
+samples give 19.00 to 19.57 dB of sine SNDR in CI's run. An ideal 3-bit quantizer gives
 19.52 dB on the same coherent full-scale sine of 4096 samples and 127 cycles,
 a little below 6.02 N + 1.76 dB, because at 3 bits the error is neither uniform
 nor apart from the signal.
@@ -449,47 +457,49 @@ The figures of the plot are listed below in mV.
      - 1.00
      - 1.05
    * - tt
-     - 7.28
-     - 6.40
-     - 5.45
-     - 4.36
-     - 3.42
-     - 3.03
-     - 2.99
-     - 3.41
-     - 3.84
-     - 4.27
-     - 4.70
+     - 0.107
+     - 0.100
+     - 0.099
+     - 0.098
+     - 0.098
+     - 0.098
+     - 0.098
+     - 0.098
+     - 0.098
+     - 0.099
+     - 0.100
    * - ss_cold
-     - 3.12
-     - 2.40
-     - 1.65
-     - 1.54
-     - 2.02
-     - 2.49
-     - 2.94
-     - 3.38
-     - 3.85
-     - 4.53
-     - 5.21
+     - 0.085
+     - 0.058
+     - 0.054
+     - 0.053
+     - 0.052
+     - 0.052
+     - 0.052
+     - 0.053
+     - 0.054
+     - 0.056
+     - 0.061
    * - ff_hot
-     - 10.73
-     - 9.85
-     - 8.90
-     - 7.88
-     - 6.87
-     - 6.07
-     - 5.68
-     - 4.93
-     - 4.02
-     - 4.48
-     - 4.93
+     - 0.143
+     - 0.139
+     - 0.138
+     - 0.137
+     - 0.137
+     - 0.137
+     - 0.137
+     - 0.137
+     - 0.137
+     - 0.137
+     - 0.138
 
-The kick follows the net channel charge of the two input pairs, which is linear
-in VIN and cancels at one VIN only. The smallest kick lies near 0.85 V at tt,
-0.70 V at ss_cold and 0.95 V at ff_hot. The budget is 0.7 mV a slice.
-doc/attempts/kickback.rst records the four designs that were measured against
-it.
+The static preamplifier holds the VIN device at a fixed operating point, so
+the kick is nearly flat in VIN. What reaches VIN is the swing of that device's
+drain, which the comparator kicks, through its gate-drain capacitance. The
+worst, 0.143 mV at ff_hot, is under the budget of 0.5 mV a slice. With seven
+slices driven hard to one side the whole circuit kicks more, 2.4 to 3.1 mV
+(Section 4), and the Habix kickback design record, Section 9, gives the
+designs measured on the way.
 
 5.3 Decision time against overdrive
 -----------------------------------
@@ -518,48 +528,50 @@ The worst figures of the plot are listed below in ns.
      - 10
      - 30
    * - tt
-     - 1.640
-     - 1.561
-     - 1.472
-     - 1.387
-     - 1.297
-     - 1.237
+     - 0.639
+     - 0.611
+     - 0.580
+     - 0.552
+     - 0.530
+     - 0.511
    * - ss_cold
-     - 3.523
-     - 3.019
-     - 2.647
-     - 2.500
-     - 2.470
-     - 2.435
+     - 1.417
+     - 1.165
+     - 1.006
+     - 0.937
+     - 0.900
+     - 0.827
    * - ff_hot
-     - 1.068
-     - 1.035
-     - 0.997
-     - 0.958
-     - 0.916
-     - 0.883
+     - 0.432
+     - 0.417
+     - 0.406
+     - 0.395
+     - 0.382
+     - 0.370
 
-At 1 mV the sweep gives the decision row's figures at tt and ff_hot. At
-ss_cold the worst decision takes 2.4 ns even at 30 mV, nearly the whole half
-cycle, and 2.65 ns at 1 mV. The decision testbench stops 2.1 ns after CK there,
-so it sees no decision. The output still flips in this sweep, and the ramp at
-ss_cold has no code error, but the decision_time row is missed.
+At 1 mV the sweep gives the decision row's figures within 6 ps. The
+preamplifier's gain multiplies the overdrive that the comparator sees, so even
+at 0.1 mV the slowest corner decides in 1.42 ns, well inside the half cycle.
 
 5.4 Slice layout
 ----------------
 
-The drawn habix_slice is 51.70 x 50.75 um. The picture is drawn from the GDS
-that ``make layout`` writes, by ``make plot-layout``.
-
-.. image:: habix_slice_layout.png
+The revision 3 slice is not drawn yet. The revision 2 drawing, a row placer
+with metal3 channels whose 322 fF of switched wiring doubled the power and lost
+the decision at ss_cold, was taken out of the build and is kept only in the
+project's history. A copy of the schematic slice with the drawing's wiring
+budget, 35 fF on its switching nets and no net over 8 fF, takes 0.967 mW at tt
+and decides in 1.198 ns at ss_cold (``make wiring``, scratch runs on the same
+netlist; Habix corner crossings, Section 2).
 
 6. Changes from the reference circuit
 =====================================
 
 The comparator keeps the six parts of the reference circuit: the nMOS and pMOS
-preamplifiers, their second stages, the latch and the injection paths. The
-changes below were made for this process and this use, and each is marked in
-spice/habix_comparator.spice.
+preamplifiers, their second stages, the latch and the injection paths. Revision
+3 puts a static preamplifier and one bias block in front of it and shrinks it
+behind the preamplifier's gain. The changes below were made for this process
+and this use, and each is marked in the netlists under spice/.
 
 The table gives each change with its reason.
 
@@ -569,32 +581,31 @@ The table gives each change with its reason.
 
    * - Change
      - Reason
-   * - Tail nodes pulled off in reset, TN to VDD on CK low and TP to VSS on CKB high
-     - A floating tail drifts through the reset half cycle by an amount that follows VIN, which leaves part of the input channel formed before the edge.
-   * - pMOS input pair of regular-threshold pfet_01v8 at L = 0.15 um, 14 um wide
-     - About a third of the lvt pair's channel charge on VIN for a smaller offset. The lvt pair's charge at ff_hot (102 mV on VIN) broke the ramp there.
-   * - No kickback compensation devices
-     - Devices on the clock edges lowered the kick by under 1 percent and cost about 115 uW of clock power. Full-area devices released by the tail nodes made it worse (doc/attempts/kickback.rst).
+   * - A static preamplifier, habix_preamp, in front of each comparator: an nfet_01v8_lvt pair of 8/1 um with pfet_01v8_lvt diode loads, its tail mirrored from one bias block
+     - A switched pair whose gate is VIN holds channel charge linear in VIN, with the same sign of slope for nMOS and pMOS, about 34 fC/V for both together, so the complementary pairs cancelled at one VIN only. Four recorded attempts left 6.1 to 8.3 mV a slice against a budget of 0.7 mV, and the whole circuit kicked 37 to 62 mV (Habix kickback design record, Sections 2 to 8). Behind a static preamplifier nothing on VIN switches, and the one-slice kick is 0.14 mV at worst (Section 9 of the same record).
+   * - One bias block, habix_bias: a res_high_po resistor from VDD into a diode-connected nfet_01v8, decoupled by a 0.8 pF MIM capacitor
+     - One plain reference for the seven tails, with no loop and so no start-up circuit. Its current follows VDD, temperature and the resistor corner, and every row is held at the low end (ss_cold).
+   * - Comparator shrunk behind the preamplifier: nMOS pair 1.2/0.5 um, a quarter of revision 2's area
+     - The preamplifier's gain of 3.1 to 3.8 divides the comparator's own offset and noise. The comparator is sized for its own sigma at about 2.5 mV times the gain, not for 1/A^2 of its area, and less area means less charge on the preamplifier outputs and less clock power.
+   * - pMOS input pair of pfet_01v8_lvt, 3/0.5 um
+     - The pair's gates sit at the preamplifier outputs' common mode, about 0.7 V at ss_cold, where a regular pfet_01v8 (threshold near 1.09 V) is off at 1.62 V. At that common mode the pMOS pair carries more charge than the nMOS pair, and 3 um holds the whole circuit's kick at 3.1 mV at ss_cold.
+   * - TN pulled to VDD in reset, TP left to float
+     - A floating TN settles to a level set by the nMOS pair's mismatch and raised the offset. TP pulled to VSS swung rail to rail under the pMOS pair's gates, and its reset edge reached VIN through the preamplifier, so it now falls only until the pair turns off.
    * - Injection paths gated across the sides (RP1 with FN1, RN1 with FP1)
      - A path gated by two nodes of one side opens for the same time on both sides and draws no differential charge.
    * - Latch tails driven by the inverted FP1 and FN1 beside those driven by RP and RN
-     - The pMOS path can start regeneration at the low taps, where the nMOS pair is weak.
+     - The pMOS path can start regeneration where the nMOS pair is weak, which at ss_cold is every slice.
    * - Two inverters between each latch node and its output
-     - The SR latch loads its inputs by the state it holds, which gave 1.1 mV of hysteresis at tap 7.
+     - The SR latch loads its inputs by the state it holds, which gave 1.1 mV of hysteresis at tap 7 in revision 2.
    * - An lvt equaliser between the latch tails in reset
-     - The floating tails sit near 0.95 V in reset, where a regular pMOS is off at ss_cold, and the drawn slice then kept 24 mV of the last decision.
-   * - nfet_01v8_lvt input pair at L = 1 um, regular pfet_01v8 in stage 2N at 3.75/0.2 um
-     - Headroom at 1.62 V and -40 C for the input pair. Stage 2N trips later than an lvt stage would, which gives the nMOS preamplifier more gain against the latch offset. At 0.2 um rather than 0.3 um, with the same area, it trips soon enough that tap 1's offset fell from 10.3 to 8.0 mV at 27 C on the extracted slice, in a scratch run on a copy with that change alone.
-   * - Stage 2P, the latch pair and the pMOS path tails wider than the schematic alone needs
-     - The drawn slice's wiring slows the decision at ss_cold; the wider devices win back 0.1 to 0.3 ns there in a scratch probe of the extracted slice, and 0.12 ns at tt in ``signoff run signoff/habix.toml``, though ss_cold still misses (doc/attempts/decision_extracted.rst).
+     - The floating tails sit near 0.95 V in reset, where a regular pMOS is off at ss_cold, and the drawn revision 2 slice then kept 24 mV of the last decision.
 
 7. Open items
 =============
 
 Every open item stands in signoff/pending with its reason, and CI prints that
-list. The missed rows below had three or more recorded design attempts, except
-the kickback_ratio stretch row, and each is printed as unmet with its best
-figure.
+list. Every binding row is met on the schematic at its corners. The items below
+stay open.
 
 .. list-table::
    :header-rows: 1
@@ -603,41 +614,17 @@ figure.
    * - Item
      - Best figure
      - Reason
-   * - kickback
-     - 33.4 mV at ss_cold, 41.7 mV at tt, extracted, against 5 mV
-     - The kick of one slice is the net channel charge of its two input pairs,
-       linear in VIN, and leaves 6.1 to 8.3 mV a slice against a budget of
-       0.7 mV, with a floor near 3 mV from the skew between the pairs. Four
-       designs are recorded in doc/attempts/kickback.rst.
-   * - power
-     - 2.336 mW at tt, extracted, against 1 mW
-     - The circuit alone takes 1.197 mW on the schematic, and the drawn slice
-       adds about 220 fF a slice of switched wiring. Five changes are recorded
-       in doc/attempts/power.rst.
-   * - decision_time
-     - 2.65 ns at 1 mV at ss_cold in the decision sweep (Section 5.3), against
-       2.0 ns; 1.472 ns at tt and 0.997 ns at ff_hot
-     - At ss_cold the pMOS pair has about 0.1 V of drive at tap 1, the nMOS
-       path is slow at tap 4 and the SR latch chain takes 0.6 to 1.0 ns. Five
-       drawings are recorded in doc/attempts/decision_extracted.rst.
-   * - offset_tap1
-     - 7.39 mV sigma at 85 C, extracted, against 7 mV
-     - The pMOS pair alone gives 5.7 mV from the kit's matching coefficient.
-       Eight designs are recorded in doc/attempts/offset_tap1.rst.
-   * - habix_slice decision_time
-     - as decision_time above
-     - The slice's own configuration keeps the clock driver and the ladder as
-       schematics, with an empty layout key, as the plan for the drawn slice
-       intends, but signoff reports that they have no layout and measures
-       nothing. The row is open with a reason that starts with 'tool:', and
-       the same run's item on the drawn slice with their schematics stands in.
+   * - habix_slice decision_time, drawn
+     - 1.000 ns at ss_cold on the schematic (decision_time/schematic, met)
+     - The row is judged on the extracted slice, and the revision 3 slice is not
+       drawn yet. Its DRC, LVS and extraction, the layout picture and the
+       planted finger fault, which must fail LVS, wait for the same drawing.
    * - kickback_ratio, stretch
-     - 0.43 at tt, extracted, against at least 4
-     - The ratio is 0.43 at 0.55 V, 1.80 at 0.80 V and 2.02 at 1.05 V. At the
-       low end of the range the pMOS pair carries the most channel charge, and
-       the two pairs cancel at one VIN only (Section 5.2). The row has no
-       design attempts of its own, and the four kickback designs did not
-       record it.
+     - 3.30 at tt on the schematic, against at least 4
+     - The pMOS pair takes out about 60 percent of the kick on the
+       preamplifier outputs (48 to 56 mV against 129 to 134 mV for the
+       nMOS-only slice). A wider pair raised the whole circuit's kick on VIN
+       at 1.05 V and ss_cold (Habix kickback design record, Section 9).
 
-The ladder, the clock driver and the top level are simulated as schematics
-with estimated wire loads. Only the comparator slice is drawn.
+The ladder, the clock driver, the bias block and the top level are simulated
+as schematics with estimated wire loads.

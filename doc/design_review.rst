@@ -131,22 +131,26 @@ that covers it.
 =====  ========  ===========================================  ===========================================  =============================================
 No.    Severity  Failing case                                 Fix                                          Covered by
 =====  ========  ===========================================  ===========================================  =============================================
-19     serious   A preamplifier at about 12 uA cannot reach   Time constant set from the budgets: at most  preamp bench, tau_tt and tau_ss_cold rows;
-                 a 0.4 ns time constant once its own load     1.0 ns at tt and 1.5 ns at ss_cold, load     power bench, whose measurement fails unless
-                 gates are counted, and with VIN stepping     gates counted. The power bench steps VIN     every THERM and CODE bit toggled; ramp at
-                 1 ns after CK slice 1 may stay on the wrong  right after the comparators' integration.    every corner.
-                 side, so THERM0 would not toggle.
-20     serious   Diode loads set the comparator's common      Common mode stated at each corner. The       preamp bench, cm figures at every corner;
-                 mode to VDD - Vsg(load), about 0.75 V at     comparator's pMOS pair is lvt, so it         decision_time at ss_cold; one-slice kick
-                 ss_cold, so every slice's nMOS pair has      carries the decision at ss_cold, and the     sweep at three corners (Habix kickback
-                 revision 2's tap 1 drive there, and the      kick on the preamplifier outputs is          attempts, Section 5).
-                 pMOS pair cancels at one corner only.        budgeted as uncancelled.
+19     serious   A preamplifier at about 12 uA cannot reach   Time constant set from the budgets: at most  preamp bench, preamp_tau_tt and
+                 a 0.4 ns time constant once its own load     1.0 ns at tt and 1.5 ns at ss_cold, load     preamp_tau_ss_cold rows (0.69 and 0.76 ns);
+                 gates are counted, and with VIN stepping     gates counted. The power bench steps VIN     power bench, whose measurement fails unless
+                 1 ns after CK slice 1 may stay on the wrong  0.41 ns after CK at the slices, right after  every THERM and CODE bit toggled; ramp at
+                 side, so THERM0 would not toggle.            the comparators' integration.                every corner. It caught slice 1 (Habix
+                                                                                                           design notes and failures, Section 5.3).
+20     serious   Diode loads set the comparator's common      Common mode stated at each corner (0.69,     preamp bench, cm figures at every corner;
+                 mode to VDD - Vsg(load), about 0.75 V at     0.95 and 1.19 V at tap 1). The comparator's  decision_time at ss_cold (1.000 ns);
+                 ss_cold, so every slice's nMOS pair has      pMOS pair is lvt, so it carries the          one-slice kick sweep at three corners
+                 revision 2's tap 1 drive there, and the      decision at ss_cold, and the kick on the     (Habix kickback design record, Section 9).
+                 pMOS pair cancels at one corner only.        preamplifier outputs is budgeted as
+                                                              uncancelled.
 21     serious   A comparator shrunk to 1/A^2 of its area     Comparator sized for its own sigma of        offset_tap1, offset_tap4, offset_tap7 at
-                 keeps its referred offset near 5 mV, and     2.5 mV x A_min, a quarter to a fifth of      -40, 27 and 85 C; offset breakdown at taps
-                 the root sum reaches 6.6 to 7.0 mV.          revision 2's area.                           1, 4 and 7 (Habix offset breakdown).
-22     serious   The wiring line of the power table was a     Switched wiring held to 35 fF a slice, no    power row at tt; wiring estimate run (make
-                 third of the measured rate, 4.5 uW per fF    net over 8 fF, and the schematic held to     wiring-estimate), which places the 35 fF on
-                 a slice.                                     0.65 mW.                                     a copy of the slice before it is drawn.
+                 keeps its referred offset near 5 mV, and     2.5 mV x A_min, a quarter to a fifth of      -40, 27 and 85 C (6.09 mV at worst);
+                 the root sum reaches 6.6 to 7.0 mV.          revision 2's area.                           offset breakdown at taps 1, 4 and 7 (Habix
+                                                                                                           comparator offset, Section 5).
+22     serious   The wiring line of the power table was a     Switched wiring held to 35 fF a slice, no    power row at tt (0.822 mW); wiring estimate
+                 third of the measured rate, 4.5 uW per fF    net over 8 fF, and the schematic held to     run (make wiring), which places the 35 fF on
+                 a slice.                                     0.65 mW.                                     a copy of the slice: 0.967 mW at tt and
+                                                                                                           1.198 ns at ss_cold.
 =====  ========  ===========================================  ===========================================  =============================================
 
 Items R8 to R10 come from a review of revision 2 as it landed, made by reading

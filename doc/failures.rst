@@ -338,21 +338,23 @@ by the next edge. The preamplifier was resized for at most 1.0 ns at tt.
 5.3 Slice 1 did not follow a full-scale step
 ---------------------------------------------
 
-In the power bench THERM0 and CODE0 never toggled with the preamplifier tail at
-three times the bias diode. VIN crosses tap 1 only about 2.2 ns before the next
+In the power bench THERM0 and CODE0 never toggled with the first sized
+preamplifier (cross-coupled pair at a quarter of the diodes, tail at three
+times the bias diode). VIN crosses tap 1 only about 2.2 ns before the next
 edge, and the preamplifier, driven hard to one side, must first pull its high
 output down by about 0.6 V. The cross-coupled load holds that side up, and the
 comparator's reset edge kicks it higher still. A bleed current on the outputs
-or a smaller cross-coupled pair made it toggle but cut the gain to 2.7 to 2.9,
-and removing the cross-coupled pair cut it to 2.5. The tail was raised to 4.5
-times the bias diode instead, which gives about 1.5 times the current, a gain of
-4.0 and a time constant of 0.65 ns at tt, at a cost of about 75 uW (scratch
-runs on copies, Habix power record).
+or a smaller cross-coupled pair made it toggle but cut the gain to 2.7 to 2.9.
+A tail at 4.5 times the bias diode toggled with a gain of 4.0, at about 75 uW
+more, but left the tail 6 mV short of its vdsat at tap 1 and ss_cold. The
+cross-coupled pair was taken out instead and the diodes lengthened to W/L of
+1.33, which gives a gain of 3.4 at tt and 3.1 at ss_cold with no extra current
+(scratch runs on copies, Habix preamplifier and bias block, Section 6).
 
 5.4 Regular pMOS pair off at the ss_cold common mode
 ----------------------------------------------------
 
-Behind the preamplifier the comparator's inputs sit near 0.8 V at ss_cold, so
+Behind the preamplifier the comparator's inputs sit near 0.7 V at ss_cold, so
 revision 2's pfet_01v8 pair, with a threshold near 1.09 V there, would be off
 at 1.62 V. The pMOS pair is pfet_01v8_lvt, whose source-gate voltage then about
 equals that of the preamplifier's own load.
@@ -383,39 +385,60 @@ started one ngspice a sample at once. Every design-run command now passes
 5.8 Planted preamplifier-phase fault no longer broke the noise row
 ------------------------------------------------------------------
 
-Behind the static preamplifier the nMOS path still decides with the pMOS tail
-on CK, so the noise row barely moved (0.478 to 0.480 mV at tt on a patched
-copy). The fault now fails the power row, through the crowbar between the pMOS
-tail and its reset device in every reset half cycle.
+Behind the static preamplifier the nMOS path still decides at tt with the pMOS
+tail on CK, so the noise row barely moved (0.478 to 0.480 mV at tt on a patched
+copy). On the final netlist the patched copy gives no decision one cycle after
+the history at ss_cold, where the pMOS path decides, and only 1.001 mW of
+power at tt, so the fault is aimed at decision_time.
 
-6. Rows still missed
-====================
+5.9 Kick grew as the preamplifier's common mode fell
+----------------------------------------------------
 
-The rows below miss on the extracted slice and are listed in signoff/pending.
-Extracted figures come from ``signoff run signoff/habix.toml``, schematic
-figures from ``signoff sim signoff/habix.toml BENCH --corner CORNER
---schematic``.
+Loads in strong inversion, chosen for the offset, put the preamplifier outputs
+at about 0.97 V at tt and 0.69 V at ss_cold, and the whole circuit then kicked
+VIN by 5.7, 8.2 and 5.7 mV at tt, ss_cold and ff_hot. Nearly all of it came at
+1.05 V, on the CK falling edge. Every slice is then driven hard to one side,
+and the drain of its VIN device sits low, close to the linear region, so the
+comparator's reset edge on that drain reaches VIN through the device's
+gate-drain capacitance. The pMOS pair, which now carries more charge than the
+nMOS pair at the lower common mode, was cut from 6 to 3 um and its tail clamp
+to VSS taken out, so TP no longer swings rail to rail under its gates. The
+kick fell to 2.4, 3.1 and 3.1 mV (Habix kickback design record, Section 6).
 
-=================  ==================  ==========================================
-Row                Figure              Cause as far as found
-=================  ==================  ==========================================
-kickback           62.4 mV, ff_hot,    Net channel charge of the input pairs,
-                   extracted           linear in VIN, and a skew floor near
-                                       3 mV a slice (doc/attempts/kickback.rst).
-power              2.336 mW, tt,       The circuit takes 1.197 mW on the
-                   extracted           schematic, and the drawn slice's wiring
-                                       adds about 220 fF a slice of switched
-                                       capacitance (doc/attempts/power.rst).
-decision_time      no decision at      At 1.62 V and -40 C the pMOS pair has
-                   ss_cold, extracted  0.1 V of drive at tap 1, the nMOS path is
-                                       slow at tap 4, and the wiring and the SR
-                                       latch chain add the rest. 1.195 ns on the
-                                       schematic, 2.65 ns in the decision
-                                       sweep (make curves)
-                                       (doc/attempts/decision_extracted.rst).
-offset_tap1        7.39 mV, 85 C,      The pMOS pair decides alone at tap 1 and
-                   extracted           gives 5.75 mV rss; the figure is within
-                                       the 13 percent spread of a 30-sample
-                                       sigma of the limit
-                                       (doc/attempts/offset_tap1.rst).
-=================  ==================  ==========================================
+5.10 Capacitors on the preamplifier outputs broke the decision
+--------------------------------------------------------------
+
+A 15 fF MIM capacitor on each preamplifier output halved the kick, but the
+time constant rose to 1.52 ns at ss_cold, the decision bench found two
+decisions that did not flip after the history at tt and ss_cold, and slice 1
+stopped toggling in the power bench. The capacitors were not kept.
+
+5.11 Comparator tail clamps taken out together
+----------------------------------------------
+
+Taking out both tail clamps (TN to VDD and TP to VSS in reset) saved 24 fJ a
+decision but raised the offset sigma at 27 C to 8.92, 7.16 and 6.21 mV at taps
+1, 4 and 7 on an earlier cut. With the input at a fixed common mode a floating
+TN still settles to a level set by the nMOS pair's own mismatch. The TN clamp
+stays, and only the TP clamp was later taken out (Section 5.9).
+
+5.12 Model took the comparator's own noise
+-------------------------------------------
+
+After the noise testbench was rebuilt, the model bench still read the deciding
+path's figure at the comparator's input, 0.93 to 0.97 mV at tt, in place of the
+input-referred total of the preamplifier and the comparator divided by the
+gain, 0.45 to 0.52 mV. The model then carried about twice the noise. It now
+reads the total at each tap, and its tests hold a log with both figures.
+
+6. Rows missed by revision 2
+============================
+
+The drawn revision 2 slice missed four rows on its extraction: kickback
+(62.4 mV at ff_hot), power (2.336 mW at tt), decision_time (no decision at
+ss_cold) and offset_tap1 (7.39 mV at 85 C). The kick was the net channel charge
+of switched pairs on VIN, linear in VIN, and the power and the decision time
+were lost mostly to 220 fF a slice of switched wiring (Habix kickback design
+record, Habix power record). Revision 3 puts a static preamplifier in front of
+a shrunk comparator to close them. Its schematic figures are in the Habix
+datasheet, Section 4, and its drawing is the next step.

@@ -284,9 +284,14 @@ tap 7 at -40 / 27 / 85 C (``signoff run signoff/habix.toml``).
 In revision 3 the comparator sits behind the static preamplifier, so its
 inputs are the preamplifier outputs (AP and AN), held at a common mode that is
 fixed at a corner but moves between corners. Its offset reaches the input
-divided by the preamplifier's gain, which is 3.4 to 4.3 in the noise bench
-(Section 5.4), so the comparator was shrunk and the breakdown now covers the
-preamplifier's devices as well.
+divided by the preamplifier's gain, so the comparator was shrunk and the
+breakdown now covers the preamplifier's devices as well.
+
+Sections 5.1 to 5.4 describe the first sizing of the revision 3 comparator,
+behind the first sized preamplifier (cross-coupled load, gain 3.4 to 4.3,
+output common mode 0.82 to 1.44 V). Both changed afterwards, for the
+preamplifier's recovery from a full-scale step and for the kick, and Section
+5.5 gives the breakdown of the final design.
 
 5.1 Operating point
 -------------------
@@ -296,7 +301,7 @@ the drive of each comparator pair 0.1 ns after CK, at the tap 4 common mode.
 The common mode is from ``signoff sim signoff/habix.toml noise --corner
 CORNER``. The drive and the comparator's own delay from CK to OUTN come from a
 scratch deck that holds the comparator alone at 1.144, 0.811 and 1.450 V
-with 3.5 mV between its inputs (build/helper_b/final_CORNER). The nMOS drive
+with 3.5 mV between its inputs (scratch run folders final_CORNER, not kept). The nMOS drive
 is the gate-source voltage less the BSIM threshold. The pMOS figure is its
 source-gate voltage with the tail fully on, against the magnitude of its BSIM
 threshold.
@@ -326,7 +331,7 @@ pair's channel charge at the tt common mode. Its drive there is about 0.17 V
 against the nMOS pair's 0.42 V, so it needs about eight times the nMOS pair's
 area. The table gives the charge drawn from one input in the first 1.5 ns
 after CK at 1.14 V and tt, against that of habix_comparator_nmos, for each
-pMOS width tried at L 0.5 um (scratch runs, build/helper_b/comp_pW).
+pMOS width tried at L 0.5 um (scratch runs comp_pW, not kept).
 
 ====================  ======================
 pMOS pair W/L (um)    Net charge (fC)
@@ -385,7 +390,7 @@ edges of 43 to 71 ps, and takes 195 uW at tt against 208 uW before.
 The breakdown now moves the gate of every device of habix_preamp (instance
 xpre) as well as of habix_comparator (xcomp). The table below is from
 ``signoff sim bench/design/breakdown.toml breakdown --corner tt``
-(build/helper_b/bd2, schematic, tt, 27 C), with the 30-sample figures at 27 C
+(scratch run bd2, not kept, schematic, tt, 27 C), with the 30-sample figures at 27 C
 from the offset run of Section 5.4. Devices with a share under 0.3 mV at every
 tap are summed under "others", and the gain and share columns are in V/V and
 mV.
@@ -436,7 +441,7 @@ The table gives every row of the comparator's block at the three corners, on
 the schematic, with the preamplifier as it stood during the runs. Each figure
 comes from ``signoff sim signoff/habix.toml BENCH --corner CORNER``, and the
 offset rows from ``signoff sim signoff/habix.toml offset --corner tt --samples
-30 --at temp=-40,27,85 -j 2`` (build/helper_b/off3).
+30 --at temp=-40,27,85 -j 2`` (scratch run off3, not kept).
 
 ==============================  =========  ======================================  ==============
 Row                             Limit      tt / ss_cold / ff_hot                   Run
@@ -468,5 +473,47 @@ mode with 3.5 mV between its inputs. That is 183 fC a decision, or 37 uA at
 200 MHz, and 461 uW for seven comparators against the 210 uW line of the power
 budget. About 70 fJ of it is the pMOS pair that the kick cancellation at tt
 asks for (258 fJ with the pair at 2/0.5 um). The whole circuit drew 0.952 mW at
-tt in the power bench's waveform (build/helper_b/power_final), but the bench
+tt in the power bench's waveform (scratch run power_final, not kept), but the bench
 gives no figure, because THERM0 did not toggle between 21 and 61 ns.
+
+5.5 Final design
+----------------
+
+The final preamplifier has plain pfet_01v8_lvt diode loads of 2/1.5 um and no
+cross-coupled pair, and the final comparator has a 3/0.5 um lvt pMOS pair and
+no TP clamp (Habix design notes and failures, Sections 5.3 and 5.9). The
+breakdown was run again on that netlist (``make offset-breakdown``, commit
+61f3723, schematic, tt, 27 C), and the table gives each tap's largest shares
+in mV with the root sum of squares of every device beside the 30-sample sigma
+of the same run.
+
+=================================  ========  ========  ========
+Device                             Tap 1     Tap 4     Tap 7
+=================================  ========  ========  ========
+Preamplifier pair xm1, xm2         1.93      1.93      1.93
+  (each)
+Preamplifier diodes xm4, xm5       1.72      1.67      1.65
+  (each)
+Comparator nMOS pair xm1, xm2      1.68      1.54      1.49
+  (each)
+Comparator pMOS pair xm11, xm12    0.42      0.52      0.56
+  (each)
+Stage 2N xm6, xm7 (each)           0.38      0.33      0.33
+rss of every device                4.45      4.31      4.26
+30 samples                         5.93      4.39      4.02
+=================================  ========  ========  ========
+
+The preamplifier's pair and its diodes hold about 38 and 30 percent of the
+variance at every tap, and the comparator's nMOS pair, divided by the gain,
+about 25 to 28 percent. At tap 1 the pair takes 2.73 mV, the diodes 2.43 mV
+and the comparator's nMOS pair 2.37 mV, against the plan's lines of 4, 1.5 and
+2.5 mV, so the loads hold more than their line and the pair less, and the
+total of 4.45 mV stays under the plan's 4.9 mV. The comparator's
+nMOS path decides at tt at every tap, so its pMOS pair adds little. The
+30-sample figure at tap 1 is 33 percent above its rss and those at taps 4 and
+7 within 6 percent. Each slice of the offset bench draws its own mismatch, and
+Section 5.3 showed that slice 1's draws, not the tap 1 operating point, carry
+the excess. The offset rows in CI's run are 5.83 / 5.93 / 6.09 mV at tap 1,
+4.03 / 4.39 / 4.63 mV at tap 4 and 3.62 / 4.02 / 4.25 mV at tap 7, at -40, 27
+and 85 C.
+

@@ -232,18 +232,14 @@ def read_decision(log):
 
 
 def read_noise(log):
-    # The path with the shorter integration time decides at a tap
-    paths = [f"{kind}_tap{k}_{path}_{unit}" for k in DECISION_TAPS for path in ("nmos", "pmos")
-             for kind, unit in (("noise", "mv"), ("tint", "ns"))]
-    figures = spicelog.read_figures(log, ["input_noise_mv"], optional=paths)
-    rms = []
-    for k in DECISION_TAPS:
-        found = [path for path in ("nmos", "pmos") if f"tint_tap{k}_{path}_ns" in figures]
-        if not found or any(f"noise_tap{k}_{path}_mv" not in figures for path in found):
-            raise waves.WaveError(f"{log}: no deciding path at tap {k}")
-        path = min(found, key=lambda name: figures[f"tint_tap{k}_{name}_ns"])
-        rms.append(figures[f"noise_tap{k}_{path}_mv"] / 1e3)
-    return np.array(rms)
+    # Input-referred total at each tap: the preamplifier's part and the
+    # comparator's own, divided by the preamplifier's gain, in quadrature
+    names = ["input_noise_mv"] + [f"total_noise_tap{k}_mv" for k in DECISION_TAPS]
+    figures = spicelog.read_figures(log, names)
+    rms = np.array([figures[f"total_noise_tap{k}_mv"] for k in DECISION_TAPS]) / 1e3
+    if np.any(rms < 0):
+        raise waves.WaveError(f"{log}: a negative noise figure")
+    return rms
 
 
 def read_preamp(log):

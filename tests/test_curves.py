@@ -128,3 +128,22 @@ def test_density_without_transistors(tmp_path):
 def test_density_missing_run(tmp_path):
     with pytest.raises(curves.CurveError, match="no model bench output"):
         curves.read_density(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# View of a run
+# ------------------------------------------------------------------------------
+
+def test_view_of_an_extracted_run(tmp_path):
+    (tmp_path / "cells.spice").write_text("* habix_slice, extracted by Magic\n.subckt habix_slice a b\n")
+    assert curves.view(tmp_path) == "extracted"
+
+
+def test_view_of_a_schematic_run(tmp_path):
+    (tmp_path / "cells.spice").write_text("* habix_slice\n.subckt habix_slice a b\n.ends\n")
+    assert curves.view(tmp_path) == "schematic"
+
+
+def test_view_without_a_netlist(tmp_path):
+    with pytest.raises(curves.CurveError, match="no netlist"):
+        curves.view(tmp_path)

@@ -91,33 +91,43 @@ def test_decision_trip_at_the_span_edge(tmp_path):
         model_bench.read_decision(write(tmp_path / "decision.log", decision_lines(trips_mv=trips_mv)))
 
 
-def noise_lines(tint):
+def noise_lines(totals, comparator=0.9):
+    # the comparator's own figure at its input sits beside each total
     lines = []
-    for k in (1, 4, 7):
-        for path, (time, rms) in tint[k].items():
-            lines += [f"tint_tap{k}_{path}_ns = {time}", f"noise_tap{k}_{path}_mv = {rms}"]
-    return lines + ["input_noise_mv = 0.9"]
+    for k, total in zip((1, 4, 7), totals):
+        lines += [f"noise_tap{k}_nmos_mv = {comparator}", f"comparator_noise_tap{k}_mv = {comparator / 3}",
+                  f"total_noise_tap{k}_mv = {total}"]
+    return lines + [f"input_noise_mv = {max(totals)}"]
 
 
-@pytest.mark.parametrize("faster", ["nmos", "pmos"])
-def test_noise_of_the_faster_path(tmp_path, faster):
-    slower = "pmos" if faster == "nmos" else "nmos"
-    tint = {k: {faster: (0.2, 0.3), slower: (0.9, 0.8)} for k in (1, 4, 7)}
-    rms = model_bench.read_noise(write(tmp_path / "noise.log", noise_lines(tint)))
-    assert rms == pytest.approx([0.3e-3] * 3)
+def test_noise_is_the_input_referred_total(tmp_path):
+    rms = model_bench.read_noise(write(tmp_path / "noise.log", noise_lines([0.52, 0.45, 0.48])))
+    assert rms == pytest.approx([0.52e-3, 0.45e-3, 0.48e-3])
 
 
-def test_noise_with_one_path(tmp_path):
-    tint = {1: {"pmos": (0.16, 0.33)}, 4: {"nmos": (0.35, 0.77), "pmos": (0.21, 0.33)},
-            7: {"nmos": (0.21, 0.87)}}
-    rms = model_bench.read_noise(write(tmp_path / "noise.log", noise_lines(tint)))
-    assert rms == pytest.approx([0.33e-3, 0.33e-3, 0.87e-3])
+def test_noise_keeps_the_tap_order(tmp_path):
+    rms = model_bench.read_noise(write(tmp_path / "noise.log", noise_lines([0.3, 0.6, 0.9])))
+    assert list(rms) == pytest.approx([0.3e-3, 0.6e-3, 0.9e-3])
+    rms = model_bench.read_noise(write(tmp_path / "noise.log", noise_lines([0.9, 0.6, 0.3])))
+    assert list(rms) == pytest.approx([0.9e-3, 0.6e-3, 0.3e-3])
 
 
 def test_noise_without_a_figure(tmp_path):
     # the noise testbench prints no input_noise_mv unless every tap decided
-    lines = noise_lines({k: {"nmos": (0.2, 0.3)} for k in (1, 4, 7)})[:-1]
+    lines = noise_lines([0.5, 0.5, 0.5])[:-1]
     with pytest.raises(waves.WaveError, match="no input_noise_mv"):
+        model_bench.read_noise(write(tmp_path / "noise.log", lines))
+
+
+def test_noise_without_a_tap_total(tmp_path):
+    lines = [line for line in noise_lines([0.5, 0.5, 0.5]) if not line.startswith("total_noise_tap4")]
+    with pytest.raises(waves.WaveError, match="total_noise_tap4_mv"):
+        model_bench.read_noise(write(tmp_path / "noise.log", lines))
+
+
+def test_noise_garbled(tmp_path):
+    lines = [line.replace("= 0.45", "= abc") for line in noise_lines([0.52, 0.45, 0.48])]
+    with pytest.raises(waves.WaveError):
         model_bench.read_noise(write(tmp_path / "noise.log", lines))
 
 

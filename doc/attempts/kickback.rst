@@ -3,11 +3,13 @@ Habix kickback design record
 ============================
 
 The kickback row asks for at most 5 mV of peak disturbance on VIN, with seven
-slices on the 1 kOhm and 1 pF DAC node, at every corner. Habix architecture, Section 5, budgets
-0.7 mV a slice on the one-slice sweep at every VIN from 0.55 V to 1.05 V. Four
-attempts, each a different means or combination, were measured against that
-budget. None reaches it, so the row stays in signoff/pending with the best figure of a
-design that meets the other rows.
+slices on the 1 kOhm and 1 pF DAC node, at every corner. Habix architecture,
+Section 5, budgeted 0.7 mV a slice on the one-slice sweep at every VIN from
+0.55 V to 1.05 V for revision 2, and 0.5 mV for revision 3. Four attempts on
+switched pairs at VIN, each a different means or combination, were measured
+against that budget, and none reached it. The fifth design, revision 3 with a
+static preamplifier in front of each comparator (Section 9), meets the row on
+the schematic at every corner.
 
 Every figure below is from the schematic. The one-slice figures come from
 ``signoff sim signoff/habix.toml kick_sweep --corner C``, the macro figures from
@@ -270,3 +272,73 @@ is 6.2, 7.3 and 8.2 mV at tt, ss_cold and ff_hot and the whole circuit 37.3,
 45.1 and 49.3 mV on the schematic (``make kick-sweep CORNER=CORNER
 VIEW=--schematic`` and the kickback bench with ``--schematic``), and 41.7,
 33.4 and 62.4 mV on the extracted slice (``signoff run signoff/habix.toml``).
+
+9. Attempt A5, revision 3: static preamplifier
+==============================================
+
+Section 2 shows why switched pairs on VIN cannot reach the budget: their net
+channel charge has a slope of about 34 fC/V in VIN with the same sign for both
+types, plus a skew floor near 3 mV. Revision 3 therefore puts a static
+preamplifier, habix_preamp, in front of each comparator. Its VIN device sits at
+a fixed operating point, so nothing on VIN switches, and what reaches VIN is
+the swing of that device's drain, the preamplifier output that the comparator
+kicks, through its gate-drain capacitance. The comparator's complementary pairs
+now act at the preamplifier outputs' common mode, fixed for a corner.
+
+The table gives the one-slice peak in mV against VIN on the final netlist
+(``make kick-sweep``, one ``signoff sim signoff/habix.toml kick_sweep`` run a
+corner, on the tree of this commit). The reference input sits 10 mV above VIN,
+as in the sweeps of the earlier attempts.
+
+========  ======  ======  ======  ======  ======  =======
+Corner    0.55 V  0.65 V  0.80 V  0.95 V  1.05 V  Worst
+========  ======  ======  ======  ======  ======  =======
+tt        0.107   0.099   0.098   0.098   0.100   0.107
+ss_cold   0.085   0.054   0.052   0.054   0.061   0.085
+ff_hot    0.143   0.138   0.137   0.137   0.138   0.143
+========  ======  ======  ======  ======  ======  =======
+
+The worst, 0.143 mV at ff_hot, is under the 0.5 mV a slice of the budget,
+against 6.2 to 8.2 mV for revision 2's final sizing (Section 8). The same
+sweep on a copy whose bias block has lost its 0.8 pF decoupling capacitor
+(``make kick-decoupling``) gives the same figures to the last digit, so on the
+one-slice sweep the capacitor buys nothing measurable. It stays, because it
+costs no power and keeps the seven tails off a shared line that the clock
+edges reach.
+
+The one-slice sweep holds the slice near its trip point. With seven slices the
+whole circuit puts most slices far from their taps, and there the kick was
+larger. The steps below were each measured with the whole-circuit kickback
+bench on the schematic, in scratch runs on the working tree or on copies, at
+tt, ss_cold and ff_hot (a dash is a corner not run).
+
+====  ==============================================================  =====================  =================================================
+No.   Design                                                          Kick (mV)              Cost to other rows
+====  ==============================================================  =====================  =================================================
+A5a   First sized preamplifier (cross-coupled load, tail at three      2.08 / 1.58 / 3.05     slice 1 did not follow a full-scale step, so the
+      times the bias diode), comparator with a 10 um pMOS pair                                power bench gave no figure; offset_tap1 8.0 mV
+A5b   A5a with the tail at 4.5 times the bias diode                    10.33 / - / -          75 uW more
+A5c   A5b with the comparator resized for energy (pMOS pair 6 um)      5.67 / - / 5.66        tail 6 mV short of its vdsat at tap 1, ss_cold
+A5d   Diodes 2/1.5 um, no cross-coupled pair, tail at three            5.67 / 8.24 / 5.66     none; offset and recovery met
+      times (common mode 0.97 V at tt, 0.69 V at ss_cold)
+A5e   A5d with the pMOS pair at 4 um                                   3.41 / 5.94 / -        none measured
+A5f   A5d with the pMOS pair at 9 um                                   8.94 / 10.85 / -       none measured
+A5g   A5d with 15 fF MIM capacitors on the preamplifier outputs        2.81 / 4.64 / -        time constant 1.52 ns at ss_cold
+A5h   A5g with the pMOS pair at 4 um                                   1.84 / 3.31 / 2.19     decisions void after the history at tt and
+                                                                                              ss_cold; slice 1 stopped toggling
+A5i   A5e with diodes 2.4/1.2 um                                       2.29 / 2.07 / 3.01     gain 2.61 at ss_cold; offset_tap1 7.43 mV at
+                                                                                              27 C
+A5j   A5e with the TP clamp to VSS taken out                           2.25 / 4.34 / 2.90     none; decision and offset met, 0.66 mV of
+                                                                                              margin at ss_cold
+A5k   A5d with the pMOS pair at 3 um and the TP clamp taken out        2.39 / 3.15 / 3.10     none; final, the same figures in CI's run
+====  ==============================================================  =====================  =================================================
+
+Nearly all of the whole-circuit kick comes at VIN of 1.05 V on the CK falling
+edge (Habix design notes and failures, Section 5.9). Every slice is then
+driven hard to one side, the drain of its VIN device sits low, near the linear
+region, and the comparator's reset edge on that drain reaches VIN through the
+device's gate-drain capacitance. Lower preamplifier outputs (A5d) made it
+worse, and a smaller pMOS pair with TP no longer swinging rail to rail under
+its gates (A5k) brought it back under the limit with about 1.9 mV of margin at
+ss_cold. The final design's figures are those of CI's own run, in the Habix
+datasheet, Section 4.

@@ -111,21 +111,21 @@ No.   Change                                      Tap 1 (mV)            Cost to 
 ====  ==========================================  ====================  ==========================================
 R1    Comparator shrunk (nMOS pair 1.2/0.5 um),   8.11 / 8.03 / 8.29    tap 4 5.78 / 5.81 / 6.10 mV; tap 7 4.84 /
       pMOS pair pfet_01v8_lvt 10/0.5 um for the                         5.24 / 5.85 mV; 329 fJ a decision at tt
-      kick at tt (final)
+      kick at tt
 A1    R1 with the nMOS pair at 2/0.5 um and the   7.37 at 27 C only     tap 4 5.54 mV and tap 7 4.87 mV at 27 C;
       pMOS pair at 16/0.5 um                                            329 to 400 fJ a decision at tt, which the
                                                                         power row cannot pay; kick residue 23%
                                                                         of the nMOS pair's charge against 9%
 ====  ==========================================  ====================  ==========================================
 
-R1 is from build/helper_b/off3. A1 was run on a scratch copy
-(build/helper_b/a1) at 27 C alone, with the clock driver already scaled.
+R1 is from a scratch run of that state. A1 was run on a scratch copy at 27 C
+alone, with the clock driver already scaled.
 
 The breakdown of R1 gives an rss of 5.80 mV at tap 1 and 5.70 and 5.62 mV at
 taps 4 and 7, against 30-sample figures of 8.03, 5.81 and 5.24 mV at 27 C
 (Habix comparator offset, Section 5.3). Only tap 1 is far above its rss. The
 three slices of the offset bench draw their own mismatch, so a scratch run
-swapped the levels of slices 1 and 4 (build/helper_b/offswap). Slice 1 at the
+swapped the levels of slices 1 and 4. Slice 1 at the
 tap 4 level then gave 7.94 mV and slice 4 at the tap 1 level 6.01 mV. The
 excess follows slice 1's 30 draws, not the tap 1 operating point.
 
@@ -134,3 +134,29 @@ alone 3.69 mV) and 3.05 mV the comparator's. A1 shows that the comparator can
 still buy about 0.7 mV at tap 1, but only with more channel charge and about
 70 fJ more a decision. The remaining means lie in habix_preamp, whose diode
 loads hold about 40 percent of the variance at every tap.
+
+The loads were then changed, together with the fix for slice 1's recovery from
+a full-scale step (Habix design notes and failures, Section 5.3): the
+cross-coupled pair was taken out and the diodes made pfet_01v8_lvt 2/1.5 um,
+W/L of 1.33, so they run in strong inversion and their gm falls against the
+input pair's. The table gives the 30-sample sigma at 27 C of each state of the
+slice on the way to the final design, each a scratch run of the offset bench
+on the working tree or on a copy.
+
+====  ==========================================  ====================  ==========================================
+No.   Change                                      Taps 1 / 4 / 7 (mV)   Cost to other rows
+====  ==========================================  ====================  ==========================================
+R2    R1's comparator resized for energy, tail    8.45 / 6.71 / 5.81    preamplifier power 165 to 240 uW at tt
+      at 4.5 times the bias diode
+R3    Diodes 2/1.5 um, no cross-coupled pair,     5.99 / 4.55 / 5.89    gain 3.1 at ss_cold (3.4 before); output
+      tail at three times the bias diode                                common mode 0.69 V at ss_cold; whole
+                                                                        circuit kick 5.7 / 8.2 / 5.7 mV
+R4    R3 with diodes 2.4/1.2 um and the pMOS      7.43 / 4.78 / 5.31    gain 2.61 at ss_cold, under the 3.0 of
+      pair at 4 um                                                      the preamplifier gain row
+R5    R3 with the pMOS pair at 3 um and its tail  5.93 / 4.39 / 4.02    kick 2.4 / 3.1 / 3.1 mV (final)
+      clamp to VSS taken out (final)
+====  ==========================================  ====================  ==========================================
+
+R3 gave 6.40 / 3.59 / 4.28 mV at -40 C and 6.46 / 4.00 / 4.73 mV at 85 C. The
+final design's figures at the three temperatures are those of CI's own run, in
+the Habix datasheet, Section 4, where offset_tap1 is met.

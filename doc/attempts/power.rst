@@ -141,8 +141,8 @@ Revision 3 (P9 to P25) was worked on the schematic, behind the static
 preamplifier. The comparator figures are the energy that the comparator draws
 from its own supply in one 5 ns cycle, with 3.5 mV between its inputs at the
 preamplifier output common mode of the corner. They come from a scratch deck
-of the comparator alone with its supply split by stage (runs r_NAME_CORNER in
-build/helper_e). The clock figures are the clock driver's supply power into a
+of the comparator alone with its supply split by stage (scratch runs r_NAME_CORNER,
+not kept). The clock figures are the clock driver's supply power into a
 lumped load equal to the slice gates and the wiring estimate of the top level
 (runs c_NAME_CORNER). The whole macro could not be judged by the power
 bench, because slice 1 does not toggle there.
@@ -200,6 +200,47 @@ Figures with three values are at tt, ss_cold and ff_hot. The offset rows are
 from 30 samples (runs beforecopy/offc and va/offc), the decision time at
 ss_cold with the first preamplifier from run va/dec_ss, the kickback rows from
 runs bl/kb_tt, va/kb_tt and h_kickback_CORNER, and the rest from runs
-h_BENCH_CORNER, all in build/helper_e. The kickback row is missed with the
-present preamplifier, and the miss comes from the preamplifier, because the
-comparator before this work gives twice the figure with it.
+h_BENCH_CORNER, all scratch runs that are not kept. With the preamplifier of that time the
+kickback row was missed, and the miss came from the preamplifier, because the
+comparator before this work gave twice the figure with it. Section 4 gives the
+final design.
+
+4. Revision 3, final
+====================
+
+Two later changes, made for the kick (Habix kickback design record, Section
+9), also cut the comparator's switched charge: the pMOS pair went from 6 to
+3 um and TP's clamp to VSS in reset was taken out, so TP no longer swings rail
+to rail (the TN clamp stays). The preamplifier went back to a tail of three
+times the bias diode, without its cross-coupled pair (Habix design notes and
+failures, Section 5.3).
+
+The power bench gives 0.822 mW at tt for the final netlist on the schematic,
+with every THERM and CODE bit toggling, against the 1 mW limit and the plan's
+0.65 mW for the schematic. ``make power-split`` splits it by supply as listed
+below (runs build/power and build/power_split on the tree of this commit).
+
+==========================  ==========  ==========
+Block                       Power       Share
+==========================  ==========  ==========
+Clock driver                169.2 uW    20.6 %
+Bias block                  8.3 uW      1.0 %
+Seven slices                538.9 uW    65.6 %
+Encoder and CODE loads      74.8 uW     9.1 %
+Ladder, REFP and REFN       30.4 uW     3.7 %
+Total                       821.6 uW
+==========================  ==========  ==========
+
+Each slice takes 76 to 78 uW, of which about 20 uW is its preamplifier's tail
+and load current. The clock driver and the slices' comparators stay above the
+plan's lines (100 uW and 210 uW).
+
+The wiring estimate (``make wiring``) places the drawing's budget of 35 fF a
+slice on the switching nets of a copy of the slice, no net over 8 fF (CK 8 fF,
+CKB 6 fF, the comparator's outputs 2 fF each and the rest 0.25 to 1.25 fF).
+The power bench then gives 0.967 mW at tt, 145 uW more, within the plan's
+160 uW for the wiring but only 33 uW under the limit, and the decision bench
+gives 1.198 ns at ss_cold against 1.085 ns without the wiring (runs
+build/design/variants/wiring/build/power and build/decision). The drawing
+must therefore keep to its 35 fF budget, or the comparator and clock driver
+must give up some of their excess over the plan's lines.

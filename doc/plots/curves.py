@@ -25,10 +25,22 @@ KICK_LINE     = re.compile(r"^kick_sweep_(\d{3})_mv\s*=\s*(\S+)\s*$")
 DECISION_LINE = re.compile(r"^delay_tap(\d)_(rise|fall)_(\d+)uv_ns\s*=\s*(\S+)\s*$")
 HALF_PERIOD   = 2.5
 DECISION_MAX  = 2.0
+KICK_BUDGET   = 0.5
+EXTRACTED     = "extracted by Magic"
 
 
 class CurveError(Exception):
     pass
+
+
+def view(run_folder):
+    # signoff's tables say "schematic" for every run, so the view is read from
+    # the netlist that the run simulated
+    path = Path(run_folder) / "cells.spice"
+    if not path.is_file():
+        raise CurveError(f"no netlist of the run: {path}")
+    comments = [line for line in path.read_text(errors="replace").splitlines() if line.startswith("*")]
+    return "extracted" if any(EXTRACTED in line for line in comments) else "schematic"
 
 
 # ------------------------------------------------------------------------------
@@ -56,10 +68,10 @@ def plot_kick(run, out):
         points = read_kick(Path(run) / "spec" / "kick_sweep" / corner / "post.log")
         axes.plot([p[0] for p in points], [p[1] for p in points], STYLE[corner],
                   markersize=3, label=corner)
-    axes.axhline(0.7, color="grey", linestyle=":", label="0.7 mV budget")
+    axes.axhline(KICK_BUDGET, color="grey", linestyle=":", label=f"{KICK_BUDGET:g} mV budget")
     axes.set_xlabel("VIN (V)")
     axes.set_ylabel("peak kick on VIN (mV)")
-    axes.set_title("One slice, extracted, 1 kOhm into 1 pF")
+    axes.set_title(f"One slice, {view(Path(run) / 'spec' / 'kick_sweep' / 'tt')}, 1 kOhm into 1 pF")
     axes.set_ylim(bottom=0)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
@@ -110,7 +122,7 @@ def plot_decision(run, out):
     axes.set_xscale("log")
     axes.set_xlabel("overdrive past the trip point (mV)")
     axes.set_ylabel("CK to slice output (ns)")
-    axes.set_title("Worst of taps 1, 4, 7 and both polarities, extracted")
+    axes.set_title(f"Worst of taps 1, 4, 7 and both polarities, {view(Path(run) / 'spec' / 'decision_sweep' / 'tt')}")
     axes.set_ylim(bottom=0)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)
@@ -154,7 +166,7 @@ def plot_transfer(run, out):
     axes.step(vin, quantizer.codes(vin), where="post", label="model, tt")
     axes.set_xlabel("VIN (V)")
     axes.set_ylabel("CODE")
-    axes.set_title("Transfer curve, model from the extracted slice")
+    axes.set_title(f"Transfer curve, model from the {view(model_file(run, 'cells.spice').parent)} slice")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
