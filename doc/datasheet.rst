@@ -102,8 +102,8 @@ Load on each THERM and CODE bit       10 fF
 The macro is judged by ``signoff run signoff/habix.toml``, which ``make test``
 calls. The table gives every locked row and the project's own rows with the
 limit and the figures at the three corners. Every figure comes from CI's run
-on a clean clone of commit 61f3723, whose netlists and benches this document's
-commit keeps. Schematic figures simulate every analog block as transistors
+on a clean clone of this document's commit, whose netlists are those of commit
+61f3723. Schematic figures simulate every analog block as transistors
 with estimated wire loads between the blocks. The revision 3 slice is not
 drawn yet, so no figure is extracted. The offset rows are 30 fixed-seed
 mismatch samples at tt at each of -40, 27 and 85 C, given in that order. Model
@@ -209,7 +209,7 @@ Icarus and in the stock OpenROAD flow.
    * - sndr, stretch: sine SNDR, 10 mismatch samples (dB)
      - at least 18 dB
      - model
-     - 19.00 to 19.57
+     - 19.01 to 19.56
      -
      -
      - met
@@ -422,7 +422,7 @@ bench's own step run is 0.84, 0.78 and 0.76 ns. Both ramps have 128 steps of
 
 Each of the ten mismatch samples of model_sndr simulates the seven trip points
 under that sample's mismatch, with its own kick and decision runs, and the
-samples give 19.00 to 19.57 dB of sine SNDR in CI's run. An ideal 3-bit quantizer gives
+samples give 19.01 to 19.56 dB of sine SNDR in CI's run. An ideal 3-bit quantizer gives
 19.52 dB on the same coherent full-scale sine of 4096 samples and 127 cycles,
 a little below 6.02 N + 1.76 dB, because at 3 bits the error is neither uniform
 nor apart from the signal.

@@ -388,8 +388,13 @@ started one ngspice a sample at once. Every design-run command now passes
 Behind the static preamplifier the nMOS path still decides at tt with the pMOS
 tail on CK, so the noise row barely moved (0.478 to 0.480 mV at tt on a patched
 copy). On the final netlist the patched copy gives no decision one cycle after
-the history at ss_cold, where the pMOS path decides, and only 1.001 mW of
-power at tt, so the fault is aimed at decision_time.
+the history at ss_cold, where the pMOS path decides, but a run without a
+figure is an error to signoff's fault check, not a row that went from pass to
+fail, and a CI run aimed at decision_time failed its fault check for that
+reason. The ramp and the kick at ss_cold stay met. The fault is aimed at power,
+which the crowbar in reset raises from 0.822 to 1.001 mW at tt, only 0.9 uW
+over the limit. The margin is thin but the run is deterministic, and the
+drawn slice's wiring will add to both figures alike.
 
 5.9 Kick grew as the preamplifier's common mode fell
 ----------------------------------------------------

@@ -19,7 +19,7 @@ Revision 3 puts a static preamplifier in front of each comparator and sets their
 
 ## 2. Results
 
-The table gives each row of the specification and the project's own rows. Schematic figures come from CI's run of `signoff run signoff/habix.toml` (`make test` in `.ci/run`) on a clean clone of commit 61f3723, whose netlists this commit keeps, with every analog block as transistors and estimated wire loads between the blocks. Model figures come from the model benches of the same run, whose parameters are simulated at the same corner. Mismatch rows are 30 fixed-seed samples at tt at each temperature. The revision 3 slice is not drawn yet, so no figure here is extracted.
+The table gives each row of the specification and the project's own rows. Schematic figures come from CI's run of `signoff run signoff/habix.toml` (`make test` in `.ci/run`) on a clean clone of this commit, with every analog block as transistors and estimated wire loads between the blocks. The netlists are those of commit 61f3723. Model figures come from the model benches of the same run, whose parameters are simulated at the same corner. Mismatch rows are 30 fixed-seed samples at tt at each temperature. The revision 3 slice is not drawn yet, so no figure here is extracted.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The table gives each row of the specification and the project's own rows. Schema
 | kickback_ratio, stretch (tt only) | at least 4 | schematic | 3.30 | | | missed |
 | model_agreement: model against transistor levels | 0.1 LSB | model | 0.0625 LSB | | | met |
 | model_levels (project row): model from slice runs alone against ideal levels | 0.3 LSB | model | 0.0625 LSB | | | met |
-| sndr, stretch: sine SNDR over 10 mismatch samples | at least 18 dB | model | 19.00 to 19.57 dB | | | met |
+| sndr, stretch: sine SNDR over 10 mismatch samples | at least 18 dB | model | 19.01 to 19.56 dB | | | met |
 | preamp_tau_tt, preamp_tau_ss_cold (project rows), worst tap | 1.0 ns, 1.5 ns | schematic | 0.692 ns | 0.755 ns | | met |
 | preamp_gain (project row), least tap | at least 3.0 | schematic | 3.57 | 3.12 | 3.81 | met |
 | preamp_headroom (project row): tail node above its vdsat, least tap | at least 0 mV | schematic | 28.3 mV | 3.9 mV | 46.1 mV | met |
@@ -45,9 +45,9 @@ The table gives each row of the specification and the project's own rows. Schema
 | setup and hold slack at ss_n40C_1v60, 5% derate | 0 ns | flow | 0.6376, 0.4124 ns | | | met |
 | setup and hold slack at ff_n40C_1v95, 5% derate | 0 ns | flow | 2.6157, 0.2065 ns | | | met |
 
-The planted faults of the macro fail their rows in `signoff run signoff/habix.toml`: the comparator's pMOS preamplifier tail on CK in place of CKB leaves decisions void at ss_cold, one input device of the preamplifier drawn at twice its width fails model_levels (0.5625 LSB), and THERM[6] left out of the ones count fails encoder_bench. The slice's own configuration, `signoff run signoff/habix_slice.toml`, lists habix_slice alone and holds its schematic to the decision time row (decision_time/schematic, met); the drawn slice's items wait for its drawing.
+The planted faults of the macro fail their rows in `signoff run signoff/habix.toml`: the comparator's pMOS preamplifier tail on CK in place of CKB fails power (1.001 mW, through a crowbar in reset; it also leaves decisions void at ss_cold, which signoff counts as an error rather than a failed row), one input device of the preamplifier drawn at twice its width fails model_levels (0.5625 LSB), and THERM[6] left out of the ones count fails encoder_bench. The slice's own configuration, `signoff run signoff/habix_slice.toml`, lists habix_slice alone and holds its schematic to the decision time row (decision_time/schematic, met); the drawn slice's items wait for its drawing.
 
-On a clean clone with an empty HOME, `.ci/run` (pytest and both configurations) took 19 min 6 s on 8 cores for commit 61f3723, while design runs outside CI shared the cores.
+On a clean clone with an empty HOME, `.ci/run` (pytest and both configurations) took 15 min 23 s on 8 cores for commit 7298169, whose circuit and benches this commit keeps. That run failed its fault check, because the planted preamplifier-phase fault was then aimed at decision_time, which it leaves without a figure. A run of commit 61f3723 took 19 min 6 s while design runs outside CI shared the cores.
 
 ## 3. Set-up and use
 
