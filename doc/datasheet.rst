@@ -102,7 +102,7 @@ Load on each THERM and CODE bit       10 fF
 The macro is judged by ``signoff run signoff/habix.toml``, which ``make test``
 calls. The table gives every locked row and the project's own rows with the
 limit and the figures at the three corners. Every figure comes from CI's run
-on a clean clone of this document's commit, whose netlists are those of commit
+on a clean clone of commit e35f4f2, whose netlists are those of commit
 61f3723. Schematic figures simulate every analog block as transistors
 with estimated wire loads between the blocks. The revision 3 slice is not
 drawn yet, so no figure is extracted. The offset rows are 30 fixed-seed

@@ -19,7 +19,7 @@ Revision 3 puts a static preamplifier in front of each comparator and sets their
 
 ## 2. Results
 
-The table gives each row of the specification and the project's own rows. Schematic figures come from CI's run of `signoff run signoff/habix.toml` (`make test` in `.ci/run`) on a clean clone of this commit, with every analog block as transistors and estimated wire loads between the blocks. The netlists are those of commit 61f3723. Model figures come from the model benches of the same run, whose parameters are simulated at the same corner. Mismatch rows are 30 fixed-seed samples at tt at each temperature. The revision 3 slice is not drawn yet, so no figure here is extracted.
+The table gives each row of the specification and the project's own rows. Schematic figures come from CI's run of `signoff run signoff/habix.toml` (`make test` in `.ci/run`) on a clean clone of commit e35f4f2, with every analog block as transistors and estimated wire loads between the blocks. The netlists are those of commit 61f3723. Model figures come from the model benches of the same run, whose parameters are simulated at the same corner. Mismatch rows are 30 fixed-seed samples at tt at each temperature. The revision 3 slice is not drawn yet, so no figure here is extracted.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The table gives each row of the specification and the project's own rows. Schema
 
 The planted faults of the macro fail their rows in `signoff run signoff/habix.toml`: the comparator's pMOS preamplifier tail on CK in place of CKB fails power (1.001 mW, through a crowbar in reset; it also leaves decisions void at ss_cold, which signoff counts as an error rather than a failed row), one input device of the preamplifier drawn at twice its width fails model_levels (0.5625 LSB), and THERM[6] left out of the ones count fails encoder_bench. The slice's own configuration, `signoff run signoff/habix_slice.toml`, lists habix_slice alone and holds its schematic to the decision time row (decision_time/schematic, met); the drawn slice's items wait for its drawing.
 
-On a clean clone with an empty HOME, `.ci/run` (pytest and both configurations) took 15 min 23 s on 8 cores for commit 7298169, whose circuit and benches this commit keeps. That run failed its fault check, because the planted preamplifier-phase fault was then aimed at decision_time, which it leaves without a figure. A run of commit 61f3723 took 19 min 6 s while design runs outside CI shared the cores.
+On a clean clone with an empty HOME and a read-only copy of the shared folder beside it, `.ci/run` (pytest and both configurations) ended green in 16 min 0 s on 8 cores for commit e35f4f2, whose circuit, benches and configuration this commit keeps: SIGNOFF PASS for signoff/habix.toml and SIGNOFF OPEN for signoff/habix_slice.toml, whose drawn slice is not drawn yet. An earlier run on commit 7298169 took 15 min 23 s and failed its fault check, because the planted preamplifier-phase fault was then aimed at decision_time, which it leaves without a figure.
 
 ## 3. Set-up and use
 
