@@ -21,7 +21,8 @@ xclk   vdd 0 clk ck ckb habix_clkgen
 vddb   vdd    vb     dc 0
 xbias  vb 0 bias habix_bias
 
-* the four slices that this testbench leaves out
+* CK and CKB are held, so the load standing for the four slices that this
+* testbench leaves out only sets the clock driver's static point
 cck    ck     0      70f
 cckb   ckb    0      70f
 
