@@ -3,17 +3,18 @@
 # ==============================================================================
 
 PYTHON         ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF        ?= signoff
 CONFIG         := signoff/habix.toml
 
-.PHONY: all sim test pytest signoff pending sta kick-sweep curves offset-breakdown \
+.PHONY: all layout sim test pytest signoff pending sta kick-sweep curves offset-breakdown \
         power-split crossings crossings-ramp crossings-table injection-compare injection-sweep clean
 
 # ------------------------------------------------------------------------------
 # Generated views
 # ------------------------------------------------------------------------------
 
-all: spice/habix_encoder.spice bench/ramp_vin.inc
+all: spice/habix_encoder.spice bench/ramp_vin.inc layout
 
 build/syn/habix_encoder.v: rtl/habix_encoder.sv syn/habix_encoder.ys
 	TMPDIR=/tmp yosys -q -s syn/habix_encoder.ys
@@ -23,6 +24,21 @@ spice/habix_encoder.spice: build/syn/habix_encoder.v syn/spice_netlist.py
 
 bench/ramp_vin.inc: bench/ramp_vin.py
 	$(PYTHON) bench/ramp_vin.py > $@
+
+# ------------------------------------------------------------------------------
+# Layout: habix_slice drawn with klayout.db
+# ------------------------------------------------------------------------------
+
+layout: build/layout/habix_slice.gds
+
+build/layout/habix_slice.gds: layout/habix_slice.py
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/habix_slice.py $@
+
+.PHONY: plot-layout
+
+plot-layout: build/layout/habix_slice.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/habix_slice_layout.png
 
 # ------------------------------------------------------------------------------
 # Main run: whole circuit, ramp at tt
@@ -58,7 +74,7 @@ signoff: all
 sta: build/syn/habix_encoder.v
 	sta -exit syn/encoder_sta.tcl
 
-.PHONY: kick-decoupling wiring
+.PHONY: kick-decoupling wiring wiring-split
 
 DESIGN_CORNERS ?= tt ss_cold ff_hot
 RUNS           ?= build
@@ -95,6 +111,11 @@ wiring: all
 	$(PYTHON) bench/design/wiring.py $(VARIANTS)/wiring
 	-cd $(VARIANTS)/wiring && $(SIGNOFF) sim $(CONFIG) power --corner tt --samples 0 --out build/power
 	cd $(VARIANTS)/wiring && $(SIGNOFF) sim $(CONFIG) decision --corner ss_cold --samples 0 --out build/decision
+
+# Wiring of the drawn slice by net, from Magic's extraction
+wiring-split: build/layout/habix_slice.gds
+	$(SIGNOFF) extract signoff/habix_slice.toml habix_slice
+	$(PYTHON) bench/design/pair_coupling.py build/extracted/habix_slice.spice
 
 # Datasheet curves, each drawn from the named run folder beside it
 curves: all

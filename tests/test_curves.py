@@ -90,6 +90,28 @@ def test_kick_garbled(tmp_path):
         curves.read_kick(log)
 
 
+def test_revision_2_on_the_same_levels(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("".join(f"kick_sweep_{level:03d}_mv = 0.1\n" for level in range(55, 110, 5)))
+    levels = [point[0] for point in curves.read_kick(log)]
+    for corner in curves.CORNERS:
+        assert [point[0] for point in curves.revision_2_kick(corner)] == levels
+    assert curves.revision_2_kick("ss_cold")[3] == (0.70, 1.54)
+    assert curves.revision_2_kick("ff_hot")[0] == (0.55, 10.73)
+
+
+def test_kick_plot_written(tmp_path):
+    for corner in curves.CORNERS:
+        folder = tmp_path / "spec" / "kick_sweep" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(
+            "".join(f"kick_sweep_{level:03d}_mv = 0.1\n" for level in range(55, 110, 5)))
+        (folder / "cells.spice").write_text("* habix_slice\n")
+    out = tmp_path / "kick_vin.png"
+    curves.plot_kick(tmp_path, out)
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
 # ------------------------------------------------------------------------------
 # Code density
 # ------------------------------------------------------------------------------

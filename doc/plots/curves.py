@@ -18,6 +18,7 @@ from habix import model  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 STYLE   = {"tt": "-o", "ss_cold": "-s", "ff_hot": "-^"}
+COLOUR  = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}
 SIZE    = (5.0, 3.2)
 DPI     = 110
 
@@ -27,6 +28,14 @@ HALF_PERIOD   = 2.5
 DECISION_MAX  = 2.0
 KICK_BUDGET   = 0.5
 EXTRACTED     = "extracted by Magic"
+
+# Kick of one slice in mV at VIN = 0.55 V to 1.05 V in 50 mV steps, from the
+# Habix datasheet, revision 2, Section 5.2 (drawn slice, extracted)
+REVISION_2_KICK = {
+    "tt":      [7.28, 6.40, 5.45, 4.36, 3.42, 3.03, 2.99, 3.41, 3.84, 4.27, 4.70],
+    "ss_cold": [3.12, 2.40, 1.65, 1.54, 2.02, 2.49, 2.94, 3.38, 3.85, 4.53, 5.21],
+    "ff_hot":  [10.73, 9.85, 8.90, 7.88, 6.87, 6.07, 5.68, 4.93, 4.02, 4.48, 4.93],
+}
 
 
 class CurveError(Exception):
@@ -62,19 +71,33 @@ def read_kick(post_log):
     return sorted(points)
 
 
+def revision_2_kick(corner):
+    levels = REVISION_2_KICK[corner]
+    return [(round(0.55 + 0.05 * index, 2), value) for index, value in enumerate(levels)]
+
+
 def plot_kick(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         points = read_kick(Path(run) / "spec" / "kick_sweep" / corner / "post.log")
         axes.plot([p[0] for p in points], [p[1] for p in points], STYLE[corner],
-                  markersize=3, label=corner)
+                  color=COLOUR[corner], markersize=3, label=corner)
+        previous = revision_2_kick(corner)
+        axes.plot([p[0] for p in previous], [p[1] for p in previous], "--",
+                  color=COLOUR[corner], linewidth=1)
     axes.axhline(KICK_BUDGET, color="grey", linestyle=":", label=f"{KICK_BUDGET:g} mV budget")
+
+    # line styles of the two revisions, in grey beside the corner colours
+    axes.plot([], [], "-", color="grey", label="revision 3")
+    axes.plot([], [], "--", color="grey", linewidth=1, label="revision 2, extracted")
+
     axes.set_xlabel("VIN (V)")
     axes.set_ylabel("peak kick on VIN (mV)")
     axes.set_title(f"One slice, {view(Path(run) / 'spec' / 'kick_sweep' / 'tt')}, 1 kOhm into 1 pF")
-    axes.set_ylim(bottom=0)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.set_yscale("log")
+    axes.set_ylim(top=8 * axes.get_ylim()[1])
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, ncol=3, loc="upper center")
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
 
