@@ -16,7 +16,9 @@ built to keep their kick off VIN.
 Each slice starts with a static differential preamplifier, habix_preamp,
 whose tail one bias block, habix_bias, sets for all seven. VIN's devices sit
 at a fixed operating point, so nothing on VIN switches, and the preamplifier's
-gain divides the offset and noise of the dynamic comparator behind it.
+gain divides the offset and noise of the dynamic comparator behind it. The
+slice is drawn by a short klayout.db script, layout/habix_slice.py, and every
+row that holds it is judged on its extraction.
 
 The comparator is the modified three-stage dynamic comparator of "Three-Stage
 Comparator and Its Modified Version, and the Edge-Race Comparator" (Section
@@ -101,19 +103,25 @@ Load on each THERM and CODE bit       10 fF
 
 The macro is judged by ``signoff run signoff/habix.toml``, which ``make test``
 calls. The table gives every locked row and the project's own rows with the
-limit and the figures at the three corners. Every figure comes from CI's run
-on a clean clone of commit e35f4f2, whose netlists are those of commit
-61f3723. Schematic figures simulate every analog block as transistors
-with estimated wire loads between the blocks. The revision 3 slice is not
-drawn yet, so no figure is extracted. The offset rows are 30 fixed-seed
-mismatch samples at tt at each of -40, 27 and 85 C, given in that order. Model
-figures come from the model benches of the same run, whose parameters are
-simulated on the schematic at the same corner. The logic rows run once, in
-Icarus and in the stock OpenROAD flow.
+limit and the figures at the three corners, the schematic beside the drawn
+slice. Schematic figures come from CI's run on a clean clone of commit
+e35f4f2, whose netlists are those of commit 61f3723, with every analog block as
+transistors and estimated wire loads between the blocks. Extracted figures
+come from CI's run on a clean clone of commit bdffece, where every bench that
+holds habix_slice simulates its extraction by Magic (capacitance only) and the
+other blocks stay schematics. The noise bench measures the preamplifier and
+the comparator from their schematics in both runs, with a slice only as the
+clock driver's load, so the drawn slice's own noise is not measured (Section
+7). The offset rows are 30 fixed-seed mismatch samples at tt at each of -40, 27
+and 85 C, given in that order. Model figures come from the model benches of
+the same runs, whose parameters are simulated at the same corner. The
+preamplifier rows run on its own bench with schematics, and the logic rows run
+once, in Icarus and in the stock OpenROAD flow; their figures did not change
+between the two runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 12 14 12 12 10
+   :widths: 30 10 14 12 12 12 10
 
    * - Row
      - Limit
@@ -124,92 +132,183 @@ Icarus and in the stock OpenROAD flow.
      - Status
    * - function_tt, function: ramp samples with a wrong, falling or missing code
      - 0
-     - schematic
+     - schematic, CI e35f4f2
      - 0
      - 0
      - 0
      - met
-   * - transitions: worst transition error, 128-step ramp
+   * -
+     -
+     - extracted, CI bdbb175
+     - 0
+     - 0
+     - 0
+     - met
+   * - transitions: worst transition error, 128-step ramp (LSB)
      - 0.3 LSB
-     - schematic
+     - schematic, CI e35f4f2
+     - 0.0625
+     - 0.0625
+     - 0.0625
+     - met
+   * -
+     -
+     - extracted, CI bdbb175
      - 0.0625
      - 0.0625
      - 0.0625
      - met
    * - kickback: peak on VIN, seven slices firing (mV)
      - 5 mV
-     - schematic
+     - schematic, CI e35f4f2
      - 2.39
      - 3.15
      - 3.10
      - met
+   * -
+     -
+     - extracted, CI bdbb175
+     - 2.77
+     - 1.89
+     - 3.45
+     - met
    * - power from VDD, REFP and REFN at 200 MS/s (mW)
      - 1 mW
-     - schematic
+     - schematic, CI e35f4f2
      - 0.822
      -
      -
      - met
+   * -
+     -
+     - extracted, CI bdbb175
+     - 1.210
+     -
+     -
+     - missed
    * - decision_time at 1 mV overdrive, CK to slice output (ns)
      - 2.0 ns
-     - schematic
+     - schematic, CI e35f4f2
      - 0.578
      - 1.000
      - 0.406
      - met
+   * -
+     -
+     - extracted, CI bdbb175
+     - 0.969
+     - one void decision
+     - 0.682
+     - missed at ss_cold
    * - noise, input-referred, estimate from .noise (mV rms)
      - 1 mV
-     - schematic
+     - schematic, CI e35f4f2
+     - 0.524
+     - 0.434
+     - 0.581
+     - met
+   * -
+     -
+     - schematic preamplifier and comparator, CI bdbb175
      - 0.524
      - 0.434
      - 0.581
      - met
    * - offset_tap1 sigma at -40 / 27 / 85 C (mV)
      - 7 mV
-     - schematic
+     - schematic, CI e35f4f2
      - 5.83 / 5.93 / 6.09
+     -
+     -
+     - met
+   * -
+     -
+     - extracted, CI bdbb175
+     - 3.85 / 3.69 / 3.75
      -
      -
      - met
    * - offset_tap4 sigma at -40 / 27 / 85 C (mV)
      - 7 mV
-     - schematic
+     - schematic, CI e35f4f2
      - 4.03 / 4.39 / 4.63
+     -
+     -
+     - met
+   * -
+     -
+     - extracted, CI bdbb175
+     - 5.20 / 5.13 / 5.19
      -
      -
      - met
    * - offset_tap7 sigma at -40 / 27 / 85 C (mV)
      - 7 mV
-     - schematic
+     - schematic, CI e35f4f2
      - 3.62 / 4.02 / 4.25
+     -
+     -
+     - met
+   * -
+     -
+     - extracted, CI bdbb175
+     - 4.87 / 5.11 / 5.47
      -
      -
      - met
    * - kickback_ratio, stretch: nMOS-only slice over Habix slice
      - at least 4
-     - schematic
+     - schematic, CI e35f4f2
      - 3.30
+     -
+     -
+     - missed
+   * -
+     -
+     - Habix slice extracted, nMOS-only slice schematic, CI bdbb175
+     - 2.18
      -
      -
      - missed
    * - model_agreement: worst gap between the model's and the transistors' levels
      - 0.1 LSB
-     - model
+     - model, CI e35f4f2
+     - 0.0625
+     -
+     -
+     - met
+   * -
+     -
+     - model, CI bdbb175
      - 0.0625
      -
      -
      - met
    * - model_levels (project row): model from the ladder and slice runs alone, against the ideal levels
      - 0.3 LSB
-     - model
+     - model, CI e35f4f2
+     - 0.0625
+     -
+     -
+     - met
+   * -
+     -
+     - model, CI bdbb175
      - 0.0625
      -
      -
      - met
    * - sndr, stretch: sine SNDR, 10 mismatch samples (dB)
      - at least 18 dB
-     - model
+     - model, CI e35f4f2
      - 19.01 to 19.56
+     -
+     -
+     - met
+   * -
+     -
+     - model, CI bdbb175
+     - 19.09 to 19.46
      -
      -
      - met
@@ -281,11 +380,15 @@ The noise row is a .noise estimate: the static preamplifier by .noise at its
 operating point, integrated over its output pole's noise bandwidth, plus the
 comparator's own estimate at its integration operating point divided by the
 preamplifier's gain. A 30-sample sigma has a spread of its own of about
-13 percent. The slice's own configuration, ``signoff run
-signoff/habix_slice.toml``, lists the slice alone and includes the schematics
-of the ladder, the clock driver and the bias block in its decision testbench.
-Its schematic item meets the decision time row, and the drawn slice's row is
-open until the slice is drawn (Section 7).
+13 percent. At ss_cold one decision of the decision testbench (tap 1 rising)
+does not flip in the cycle after its history, so the row has no figure there;
+the other five take 1.84 to 1.96 ns (scratch run on the same drawing, Habix
+revision 3 drawing record, Section 7). The slice's own configuration,
+``signoff run signoff/habix_slice.toml``, lists the slice alone with its
+layout and includes the schematics of the ladder, the clock driver and the
+bias block in its decision testbench. In CI's run on bdffece its drc, lvs and
+pex passed, the planted finger fault failed lvs as it must, and its decision
+time row gave the same figures as above.
 
 4.1 Preamplifier and bias block
 -------------------------------
@@ -328,13 +431,49 @@ Encoder and CODE loads      74.8 uW
 Ladder, REFP and REFN       30.4 uW
 ==========================  ==========
 
+4.3 Drawn slice
+---------------
+
+The slice measures 17.01 x 39.18 um (666 um2, 600 um2 budgeted). DRC finds no
+error in the kit's KLayout deck or in Magic's rules, and netgen matches the
+extraction with the schematic (``signoff run signoff/habix_slice.toml``).
+Magic extracts 112.2 fF of wiring (habix_slice.wiring_fF), each capacitor once.
+Of that, 73.5 fF touch the switching nets (every net but VDD, VSS, INP, INN,
+BIAS, AP and AN) against a budget of 35 fF, and CK carries 8.99 fF against
+8 fF a net (``make wiring-split``, scratch run on the drawing of commit
+bdffece). The table gives each switching net's wiring, a capacitor between two
+nets counting once to each.
+
+========  ===========  ========  ===========  ========  ===========
+Net       Wiring (fF)  Net       Wiring (fF)  Net       Wiring (fF)
+========  ===========  ========  ===========  ========  ===========
+CK        8.99         TP        3.45         LNB       1.93
+LN        7.14         Q         3.42         LPB       1.92
+LP        7.02         QB        3.33         OUTN      1.92
+FP1       5.69         FP1B      3.04         DUMMY     0.84
+FN1       5.38         SN        3.02         OUT       0.84
+CKB       4.75         SP        2.97         RESET_X   0.08
+RP1       4.67         FN1B      2.97         SET_X     0.08
+TAIL      4.54         TN        2.88         JP        0.03
+RN1       4.46         FN        2.53         JN        0.03
+RN        4.42         FP        2.53
+RP        4.36         OUTP      1.98
+========  ===========  ========  ===========  ========  ===========
+
+The static nets carry VSS 63.41, VDD 30.71, BIAS 4.97, INN 4.00 and INP
+3.55 fF. AP and AN, the preamplifier outputs, carry 8.18 and 8.46 fF,
+0.28 fF (3.3 percent) apart, because their tracks see mirror-image
+neighbours. The Habix revision 3 drawing record gives the six drawings made,
+what each changed and what it cost.
+
 5. Typical curves
 =================
 
 The curves below are drawn by doc/plots/curves.py from the run folders that
-``make curves`` writes, on the netlist of commit 61f3723. Every run holds the
-schematic of every block. The kick and decision sweeps run at tt, ss_cold and
-ff_hot, and the model bench at tt.
+``make curves`` writes, on the drawing of commit bdffece. Every run holds the
+slice extracted from its drawing (capacitance only) and the schematic of every
+other block. The kick and decision sweeps run at tt, ss_cold and ff_hot, and
+the model bench at tt.
 
 5.1 Transfer curve and code density
 -----------------------------------
@@ -343,7 +482,7 @@ The behavioural model in habix/model.py takes each comparator's trip point as
 its ladder tap plus its offset, its noise and the kick that the whole circuit
 puts on VIN at its level, passes VIN through each slice's preamplifier pole,
 and holds a slice's last answer when its decision would end after the half
-cycle. The model bench makes every block run at tt on the schematic and
+cycle. The model bench makes every block run at tt, the slice extracted, and
 compares the model with a whole-circuit ramp on transistors in the same run.
 The run is ``signoff sim signoff/habix.toml model --corner tt``, in
 build/curves/model.
@@ -357,8 +496,10 @@ levels beside the transistors'. Offset is the slice's trip point with a clean
 input less its tap, and kick is the shift of the trip point when the slice sees
 the whole circuit's VIN waveform at its level. Noise is 0.52, 0.50 and 0.50 mV
 rms at taps 1, 4 and 7, and the preamplifier's time constant from the model
-bench's own step run is 0.84, 0.78 and 0.76 ns. Both ramps have 128 steps of
-3.9 mV, so every level and every gap is a whole number of steps.
+bench's own step run on the extracted slice is 1.17, 1.10 and 1.07 ns, above
+the 1.0 ns that the preamplifier bench meets on the schematic, because the
+drawing adds about 8 fF to each preamplifier output. Both ramps have 128 steps
+of 3.9 mV, so every level and every gap is a whole number of steps.
 
 .. list-table::
    :header-rows: 1
@@ -372,57 +513,57 @@ bench's own step run is 0.84, 0.78 and 0.76 ns. Both ramps have 128 steps of
      - Gap (LSB)
    * - 1
      - 614.8
-     - -0.053
+     - -1.409
      - 0.469
-     - 616.41
-     - 616.41
+     - 612.50
+     - 612.50
      - 0
    * - 2
      - 676.5
-     - -0.050
+     - -1.399
      - 0.313
      - 675.00
-     - 678.91
-     - 0.06256
+     - 675.00
+     - 0
    * - 3
      - 738.3
-     - -0.047
-     - 0.156
+     - -1.388
+     - 0.157
      - 737.50
      - 737.50
      - 0
    * - 4
      - 800.0
-     - -0.044
+     - -1.378
      - 0.078
      - 800.00
      - 800.00
      - 0
    * - 5
      - 861.7
-     - -0.048
+     - -1.380
      - 0.000
      - 862.50
      - 862.50
      - 0
    * - 6
      - 923.5
-     - -0.052
+     - -1.381
      - 0.000
+     - 921.09
      - 925.00
-     - 925.00
-     - 0
+     - 0.0625
    * - 7
      - 985.2
-     - -0.058
+     - -1.384
      - 0.078
      - 983.59
-     - 987.50
-     - 0.06256
+     - 983.59
+     - 0
 
 Each of the ten mismatch samples of model_sndr simulates the seven trip points
 under that sample's mismatch, with its own kick and decision runs, and the
-samples give 19.01 to 19.56 dB of sine SNDR in CI's run. An ideal 3-bit quantizer gives
+samples give 19.09 to 19.46 dB of sine SNDR in CI's run on bdffece. An ideal 3-bit quantizer gives
 19.52 dB on the same coherent full-scale sine of 4096 samples and 127 cycles,
 a little below 6.02 N + 1.76 dB, because at 3 bits the error is neither uniform
 nor apart from the signal.
@@ -457,49 +598,55 @@ The figures of the plot are listed below in mV.
      - 1.00
      - 1.05
    * - tt
-     - 0.107
-     - 0.100
-     - 0.099
-     - 0.098
-     - 0.098
-     - 0.098
-     - 0.098
-     - 0.098
-     - 0.098
-     - 0.099
-     - 0.100
-   * - ss_cold
-     - 0.085
-     - 0.058
-     - 0.054
-     - 0.053
-     - 0.052
-     - 0.052
-     - 0.052
-     - 0.053
-     - 0.054
-     - 0.056
-     - 0.061
-   * - ff_hot
+     - 0.162
+     - 0.149
+     - 0.146
+     - 0.144
+     - 0.144
      - 0.143
-     - 0.139
-     - 0.138
-     - 0.137
-     - 0.137
-     - 0.137
-     - 0.137
-     - 0.137
-     - 0.137
-     - 0.137
-     - 0.138
+     - 0.143
+     - 0.143
+     - 0.143
+     - 0.142
+     - 0.143
+   * - ss_cold
+     - 0.130
+     - 0.099
+     - 0.091
+     - 0.088
+     - 0.088
+     - 0.087
+     - 0.087
+     - 0.087
+     - 0.087
+     - 0.088
+     - 0.089
+   * - ff_hot
+     - 0.195
+     - 0.188
+     - 0.186
+     - 0.185
+     - 0.185
+     - 0.184
+     - 0.184
+     - 0.183
+     - 0.183
+     - 0.183
+     - 0.183
 
 The static preamplifier holds the VIN device at a fixed operating point, so
 the kick is nearly flat in VIN. What reaches VIN is the swing of that device's
 drain, which the comparator kicks, through its gate-drain capacitance. The
-worst, 0.143 mV at ff_hot, is under the budget of 0.5 mV a slice. With seven
-slices driven hard to one side the whole circuit kicks more, 2.4 to 3.1 mV
-(Section 4), and the Habix kickback design record, Section 9, gives the
+worst, 0.195 mV at ff_hot, is under the budget of 0.5 mV a slice (0.143 mV on
+the schematic in the run of commit 61f3723's netlist). With seven
+slices driven hard to one side the whole circuit kicks more (Section 4), and the Habix kickback design record, Section 9, gives the
 designs measured on the way.
+
+The dashed lines give revision 2, whose comparator took VIN on its own input
+pairs, as listed in the Habix datasheet, revision 2, Section 5.2. Those figures
+are of its drawn slice with extracted capacitance. Its kick of 1.5 to 10.7 mV
+is 29 to 86 times that of revision 3 at the same VIN and corner, so the axis is
+logarithmic.
 
 5.3 Decision time against overdrive
 -----------------------------------
@@ -528,41 +675,47 @@ The worst figures of the plot are listed below in ns.
      - 10
      - 30
    * - tt
-     - 0.639
-     - 0.611
-     - 0.580
-     - 0.552
-     - 0.530
-     - 0.511
+     - 1.248
+     - 1.045
+     - 0.977
+     - 0.919
+     - 0.870
+     - 0.840
    * - ss_cold
-     - 1.417
-     - 1.165
-     - 1.006
-     - 0.937
-     - 0.900
-     - 0.827
+     - 2.636
+     - 2.324
+     - 2.108
+     - 1.999
+     - 1.899
+     - 1.681
    * - ff_hot
-     - 0.432
-     - 0.417
-     - 0.406
-     - 0.395
-     - 0.382
-     - 0.370
+     - 0.838
+     - 0.749
+     - 0.685
+     - 0.662
+     - 0.630
+     - 0.601
 
-At 1 mV the sweep gives the decision row's figures within 6 ps. The
-preamplifier's gain multiplies the overdrive that the comparator sees, so even
-at 0.1 mV the slowest corner decides in 1.42 ns, well inside the half cycle.
+At 1 mV the sweep gives 0.977 ns at tt and 0.685 ns at ff_hot, and
+2.108 ns at ss_cold, over the 2.0 ns limit. Its history differs from the
+decision testbench's, which at ss_cold leaves one decision (tap 1 rising)
+without a result and gives 1.84 to 1.96 ns for the other five (Section 7).
+Below 1 mV the slowest corner needs up to 2.64 ns, beyond the half cycle.
 
 5.4 Slice layout
 ----------------
 
-The revision 3 slice is not drawn yet. The revision 2 drawing, a row placer
-with metal3 channels whose 322 fF of switched wiring doubled the power and lost
-the decision at ss_cold, was taken out of the build and is kept only in the
-project's history. A copy of the schematic slice with the drawing's wiring
-budget, 35 fF on its switching nets and no net over 8 fF, takes 0.967 mW at tt
-and decides in 1.198 ns at ss_cold (``make wiring``, scratch runs on the same
-netlist; Habix corner crossings, Section 2).
+The picture shows the drawn slice, 17.01 x 39.18 um (666 um2), drawn by
+``make plot-layout`` from the GDS that ``make layout`` writes. From the bottom:
+the preamplifier tail (16 fingers of 3.75 um on a poly comb), the input quad
+(A B B A with a dummy at each end) over its tail bar, the diode loads (A B B
+A), and three blocks of an nMOS and a pMOS row facing a channel of metal1
+tracks: the input stages, the latch with stage 2P, and the buffers with the SR
+latch and the output inverter. The comparator is mirrored about the vertical
+axis, metal3 lanes carry the nets that pass from one channel to the next, and
+VDD and VSS run up metal2 straps at the left and right edges.
+
+.. image:: habix_slice_layout.png
 
 6. Changes from the reference circuit
 =====================================
@@ -604,8 +757,9 @@ The table gives each change with its reason.
 =============
 
 Every open item stands in signoff/pending with its reason, and CI prints that
-list. Every binding row is met on the schematic at its corners. The items below
-stay open.
+list. On the extracted slice every binding row is met but power and the
+decision time at ss_cold, and the drawing misses its wiring and area budgets.
+The table gives the items that stay open.
 
 .. list-table::
    :header-rows: 1
@@ -614,17 +768,45 @@ stay open.
    * - Item
      - Best figure
      - Reason
-   * - habix_slice decision_time, drawn
-     - 1.000 ns at ss_cold on the schematic (decision_time/schematic, met)
-     - The row is judged on the extracted slice, and the revision 3 slice is not
-       drawn yet. Its DRC, LVS and extraction, the layout picture and the
-       planted finger fault, which must fail LVS, wait for the same drawing.
+   * - power
+     - 1.210 mW at tt, extracted (0.822 mW on the schematic), against 1 mW
+     - The drawing's switching nets carry 73.5 fF against the 35 fF that the
+       power budget allows. Six drawings are recorded (Habix revision 3
+       drawing record).
+   * - decision_time, in both configurations
+     - at ss_cold one void decision (tap 1 rising), the other five 1.84 to
+       1.96 ns; 0.969 ns at tt and 0.682 ns at ff_hot, extracted
+     - The comparator's own wiring doubles its decision time. Six drawings and
+       the resizing probes of the same record took the void decisions at
+       ss_cold from six to one.
+   * - fault_preamp_phase
+     - power 1.244 mW at tt on a patched copy of the drawn slice
+     - Power fails without the fault too, so the fault can catch nothing
+       until power passes. Every other row that it was run on stays met.
+   * - wiring and area budgets
+     - 73.5 fF on the switching nets (35 fF), CK 8.99 fF (8 fF), 666 um2
+       (600 um2)
+     - A channel between facing rows needs five to nine metal1 tracks. A
+       drawing without channels, in the manner of a standard cell, is left
+       open (Habix revision 3 drawing record, Section 9).
+   * - preamplifier time constant, drawn
+     - 1.07 to 1.17 ns at tt on the extracted slice (model bench), 0.69 ns on
+       the schematic preamplifier bench
+     - The drawing adds about 8 fF to each preamplifier output. The project
+       rows are judged on the preamplifier bench and stay met.
+   * - noise on the drawn slice
+     - not measured; 0.581 mV at ff_hot from the schematic preamplifier and
+       comparator
+     - The noise testbench simulates habix_preamp and habix_comparator apart
+       from the slice, so the extraction never enters the figure. A testbench
+       on the extracted slice is not written yet.
    * - kickback_ratio, stretch
-     - 3.30 at tt on the schematic, against at least 4
+     - 3.30 at tt, both slices on the schematic (CI run of commit e35f4f2);
+       2.18 at tt with the Habix slice extracted (CI run of commit bdffece)
      - The pMOS pair takes out about 60 percent of the kick on the
        preamplifier outputs (48 to 56 mV against 129 to 134 mV for the
        nMOS-only slice). A wider pair raised the whole circuit's kick on VIN
        at 1.05 V and ss_cold (Habix kickback design record, Section 9).
 
 The ladder, the clock driver, the bias block and the top level are simulated
-as schematics with estimated wire loads.
+as schematics with estimated wire loads, and only the slice is drawn.

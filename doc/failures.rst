@@ -447,3 +447,46 @@ were lost mostly to 220 fF a slice of switched wiring (Habix kickback design
 record, Habix power record). Revision 3 puts a static preamplifier in front of
 a shrunk comparator to close them. Its schematic figures are in the Habix
 datasheet, Section 4, and its drawing is the next step.
+
+7. Drawing the revision 3 slice
+===============================
+
+7.1 Latch nodes on neighbouring tracks stalled the latch
+--------------------------------------------------------
+
+In the first drawings LP and LN ran on neighbouring metal1 tracks in the latch
+channel, and their cross-coupled drain and gate drops ran side by side on
+metal2, 2.07 fF between the two nodes. Near the trip point both nodes fell
+together to 0.77 V, both output buffers fired and the SR latch saw set and
+reset at once, so four decisions at tt gave no result. The latch nodes now
+sit on tracks apart and every gate drop is poly, which left 0.33 fF (Habix
+revision 3 drawing record, Sections 4 and 7).
+
+7.2 Shared nets on one side made offset
+---------------------------------------
+
+The stage 1N tail, the TN clamp and the clock lane first sat on one side of the
+mirror axis, and FP and FN differed by 0.22 fF, which moved the tap 4 trip
+point by up to 5.5 mV. Shared devices are now centred and the clock takes one
+lane on the axis.
+
+7.3 A lane's via left out where the net had a drain in the other channel
+------------------------------------------------------------------------
+
+The lane code added the metal1 to metal2 via only where the net had no metal2
+pin at that x, but it looked in every row, so RP1's lane in the latch channel
+found the pMOS pair's drain of the input channel at the same x and left its
+via out. LVS split RP1 and RN1 in two. The check now looks only at the two rows
+of the lane's own channel.
+
+7.4 Planted faults that the drawing did not see
+-----------------------------------------------
+
+The preamplifier-phase and input-width faults patched the schematic only, and
+every bench now simulates the drawn slice, so neither could act. Both now patch
+the drawing and the netlist alike. The first drawn input-width patch left the
+four new fingers' drains off the AN track, which only loaded INP and left
+model_levels at 0.0625 LSB; the track now reaches them and the row fails at
+0.5625 LSB. The phase fault raises power to 1.244 mW, but the drawn slice misses
+power without it too, so it stays in signoff/pending.
+
