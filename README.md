@@ -55,7 +55,7 @@ The table gives each row of the specification and the project's own rows, the sc
 | setup and hold slack at ss_n40C_1v60, 5% derate | 0 ns | flow | 0.6376, 0.4124 ns | | | met |
 | setup and hold slack at ff_n40C_1v95, 5% derate | 0 ns | flow | 2.6157, 0.2065 ns | | | met |
 
-The drawn slice measures 17.01 x 39.18 um (666 um2 against 600 um2). Its wiring is 112.2 fF (habix_slice.wiring_fF), 73.5 fF of it on the switching nets against 35 fF, with CK at 8.99 fF against 8 fF a net; the datasheet, Section 4.3, splits it by net. AP and AN carry 8.18 and 8.46 fF. doc/attempts/drawing.rst records the six drawings and what each cost.
+The drawn slice measures 17.01 x 39.18 um (666 um2 against 600 um2). Its wiring is 112.2 fF (habix_slice.wiring_fF), 73.5 fF of it on the switching nets against 35 fF, with CK at 8.99 fF against 8 fF a net; the datasheet, Section 4.3, splits it by net. AP and AN carry 8.18 and 8.46 fF. The Habix revision 3 drawing record gives the six drawings and what each cost.
 
 ![Drawn slice](doc/habix_slice_layout.png)
 
