@@ -107,10 +107,12 @@ kick-decoupling: all
 # A copy of the slice with 35 fF of estimated wiring on its switching nets.
 # A power run whose bits stop toggling fails by itself, so the decision run
 # still goes ahead.
+# The estimate sits on the schematic slice, so the drawn slice's layout key is
+# set aside with --schematic.
 wiring: all
 	$(PYTHON) bench/design/wiring.py $(VARIANTS)/wiring
-	-cd $(VARIANTS)/wiring && $(SIGNOFF) sim $(CONFIG) power --corner tt --samples 0 --out build/power
-	cd $(VARIANTS)/wiring && $(SIGNOFF) sim $(CONFIG) decision --corner ss_cold --samples 0 --out build/decision
+	-cd $(VARIANTS)/wiring && $(SIGNOFF) sim $(CONFIG) power --corner tt --schematic --samples 0 --out build/power
+	cd $(VARIANTS)/wiring && $(SIGNOFF) sim $(CONFIG) decision --corner ss_cold --schematic --samples 0 --out build/decision
 
 # Wiring of the drawn slice by net, from Magic's extraction
 wiring-split: build/layout/habix_slice.gds

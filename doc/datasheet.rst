@@ -394,7 +394,9 @@ time row gave the same figures as above.
 -------------------------------
 
 The table gives the preamplifier bench's figures, each the worst or least of
-taps 1, 4 and 7, from the same CI run. Habix preamplifier and bias block, the
+taps 1, 4 and 7, from the schematic in CI's run on e35f4f2. The bench holds
+the preamplifier and comparator schematics, and CI's run on bdffece gave the
+same figures. Habix preamplifier and bias block, the
 design note, gives the figures by tap.
 
 ============================================  ==========  ==========  ==========
@@ -418,8 +420,10 @@ time constant within 1.25 ns.
 4.2 Power split
 ---------------
 
-The table splits the power at tt by supply (``make power-split``, scratch runs
-build/power and build/power_split on the same netlist, 0.822 mW in all).
+The table splits the schematic's power at tt by supply (``make power-split``,
+scratch runs build/power and build/power_split on the netlist of commit
+61f3723, 0.822 mW in all). The drawn slice's 1.210 mW (Section 4) was not
+split.
 
 ==========================  ==========
 Block                       Power

@@ -490,3 +490,19 @@ model_levels at 0.0625 LSB; the track now reaches them and the row fails at
 0.5625 LSB. The phase fault raises power to 1.244 mW, but the drawn slice misses
 power without it too, so it stays in signoff/pending.
 
+7.5 Preamplifier outputs unequal in the drawing
+-----------------------------------------------
+
+With AN's track between INN and an empty track and AP's beside the load row,
+the extraction gave AP 7.47 fF and AN 8.31 fF, 0.83 fF (10.6 percent) apart,
+which is an offset and a memory term at the comparator's input. The tracks are
+now ordered INP, AN, empty, AP, INN, so each sees a mirror image of the other's
+neighbours, and they differ by 0.28 fF.
+
+7.6 Shared rails tapped twice
+-----------------------------
+
+Rows back to back on one rail each drew their own tap, offset in x, so their
+contacts overlapped and broke the licon and mcon spacing rules. One tap now
+runs under each shared rail, over the union of the two rows.
+
