@@ -98,6 +98,10 @@ Clock                                 200 MHz, 50 ps edges, 50 percent duty
 Load on each THERM and CODE bit       10 fF
 ====================================  ==========================================
 
+The bias block has no start-up circuit and settles slowly after VDD rises, so
+THERM and CODE are wrong for many clock cycles after power-up or a supply
+dropout. No wake-up time is specified.
+
 4. Electrical characteristics
 =============================
 
